@@ -1,0 +1,413 @@
+# ----------------------------------------------------------------------
+# sim.py  ngspice decks, runs and band search for command benches
+# ----------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nesqo import MeasurementError, measure, wave
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUIT = ("spice/ind_q10.spice", "spice/mixer_lo.spice", "spice/nesqo_core.spice", "spice/nesqo.spice")
+PINS = "benches/pins.spice"
+OUTPUT_PINS = ("ip", "in")
+
+BANDS = 8
+BAND_STEP = 0.021
+VTUNE_RANGE = (0.2, 1.6)
+
+# ngspice often exits 0 after a failed analysis, so its output is read too
+_FAILURE = re.compile(
+    r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|no convergence|"
+    r"could not find|can't find|cannot open|unknown (model|subckt|parameter)|"
+    r"no such vector|not found",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left no usable result."""
+
+
+# ----------------------------------------------------------------------
+# corner from the signoff environment
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+    seed: int
+
+    @classmethod
+    def from_env(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        keys = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [key for key in keys if not environ.get(key)]
+        if missing:
+            raise SimulationError(f"environment lacks {', '.join(missing)} (run the bench through signoff)")
+        corner = cls(
+            name=environ["SIGNOFF_CORNER"],
+            folder=Path(environ["SIGNOFF_DIR"]).resolve(),
+            header=Path(environ["SIGNOFF_HEADER"]).resolve(),
+            netlist=Path(environ["SIGNOFF_NETLIST"]).resolve(),
+            vdd=float(environ["SIGNOFF_VDD"]),
+            temp=float(environ["SIGNOFF_TEMP"]),
+            seed=int(environ.get("SIGNOFF_SEED") or 0),
+        )
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path}: file not found")
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        return corner
+
+    def includes(self, circuit=None):
+        """Header, leaf cells, the SPICE levels above them and the pin drive."""
+        circuit = CIRCUIT if circuit is None else circuit
+        paths = [self.header, self.netlist] + [ROOT / name for name in circuit] + [ROOT / PINS]
+        for path in paths:
+            if not Path(path).is_file():
+                raise SimulationError(f"{path}: file not found")
+        return [Path(path).resolve() for path in paths]
+
+
+# ----------------------------------------------------------------------
+# decks
+# ----------------------------------------------------------------------
+
+def number(value):
+    """A float as ngspice reads it, with enough digits for picosecond times."""
+    return f"{value:.12g}"
+
+
+def deck(title, includes=(), params=None, lines=(), control=()):
+    """Text of a deck: title, includes, .param line, element lines and a control block."""
+    if not title.strip() or "\n" in title:
+        raise ValueError(f"deck title must be one non-empty line, got {title!r}")
+    text = [title.strip()]
+    text += [f".include {path}" for path in includes]
+    if params:
+        text.append(".param " + " ".join(f"{name}={value if isinstance(value, str) else number(value)}"
+                                         for name, value in params.items()))
+    text += list(lines)
+    text += [".control", "set num_threads=1"] + list(control) + [".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def write_deck(path, title, includes=(), params=None, lines=(), control=()):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck(title, includes, params, lines, control))
+    return path
+
+
+def wrdata(path, vectors):
+    """Control lines that write vectors with one time column and a header."""
+    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            f"wrdata {path} " + " ".join(vectors)]
+
+
+def band_bits(band):
+    if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
+        raise ValueError(f"band must be an integer 0..{BANDS - 1}, got {band!r}")
+    return {f"b{bit}": (int(band) >> bit) & 1 for bit in range(3)}
+
+
+# ----------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------
+
+def _check(deck_path, code, output, expect):
+    match = _FAILURE.search(output)
+    if code != 0 or match:
+        reason = f"exit {code}" if code != 0 else f"output says {match.group(0).strip()!r}"
+        lines = [line for line in output.splitlines() if line.strip() and "Reference value" not in line]
+        raise SimulationError(f"ngspice {deck_path.name}: {reason}\n" + "\n".join(lines[-15:]))
+    for name in expect:
+        path = deck_path.parent / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"ngspice {deck_path.name}: wrote no {name}")
+
+
+def check(deck_path, expect=()):
+    """Read the .log of a finished run as run() does, and raise on failure."""
+    deck_path = Path(deck_path).resolve()
+    log = deck_path.with_suffix(".log")
+    if not log.is_file():
+        raise SimulationError(f"ngspice {deck_path.name}: no log, so the deck never ran")
+    _check(deck_path, 0, log.read_text(errors="replace"), expect)
+
+
+def _start(deck_path):
+    deck_path = Path(deck_path).resolve()
+    log = open(deck_path.with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                               stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    return deck_path, log, process
+
+
+def _finish(deck_path, log, process, expect):
+    code = process.wait()
+    log.close()
+    _check(deck_path, code, deck_path.with_suffix(".log").read_text(errors="replace"), expect)
+
+
+def run(deck_path, expect=()):
+    """Run one deck in batch mode in its own folder; raise SimulationError on failure.
+
+    The output goes to the deck's .log; expect names files the run must write.
+    """
+    started = _start(deck_path)
+    _finish(*started, expect)
+    return started[0].with_suffix(".log").read_text(errors="replace")
+
+
+@dataclass
+class Job:
+    """Decks run one after another in one ngspice slot.
+
+    A step is a deck path, or a callable returning one, called when the
+    step starts, so that a step can be written from the results of the
+    steps before it.
+    """
+    steps: list
+    expect: tuple = ()
+
+
+def run_all(jobs, processes=2, poll_seconds=0.2):
+    """Run jobs with at most `processes` ngspice runs at once.
+
+    Every job is run to its end even when another fails; then the first
+    failure is raised.
+    """
+    if processes < 1:
+        raise ValueError("processes must be at least 1")
+    queue = [Job(list(job.steps), tuple(job.expect)) if isinstance(job, Job) else Job([job]) for job in jobs]
+    running = []
+    failures = []
+    while queue or running:
+        while queue and len(running) < processes:
+            job = queue.pop(0)
+            _launch(job, running, failures)
+        time.sleep(poll_seconds)
+        for entry in list(running):
+            job, started = entry
+            if started[2].poll() is None:
+                continue
+            running.remove(entry)
+            try:
+                _finish(*started, job.expect if not job.steps else ())
+            except SimulationError as error:
+                failures.append(error)
+                continue
+            if job.steps:
+                _launch(job, running, failures)
+    if failures:
+        raise failures[0]
+
+
+def _launch(job, running, failures):
+    step = job.steps.pop(0)
+    try:
+        path = step() if callable(step) else step
+        running.append((job, _start(path)))
+    except (SimulationError, MeasurementError, OSError) as error:
+        failures.append(error if isinstance(error, SimulationError) else SimulationError(str(error)))
+
+
+# ----------------------------------------------------------------------
+# ngspice text output
+# ----------------------------------------------------------------------
+
+_TERMINALS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
+
+
+def read_print(path):
+    """Values of a file written by `print ... > file` from a one-point plot, by lower-cased name."""
+    values = {}
+    for number_, line in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise MeasurementError(f"{path}: line {number_} is not 'name = value': {line.strip()!r}")
+        try:
+            values[name.strip().lower()] = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}: line {number_} has no number: {line.strip()!r}") from None
+    if not values:
+        raise MeasurementError(f"{path}: no values")
+    return values
+
+
+def read_listing(path):
+    """Nodes of each element in the output of `listing e`, by flattened name.
+
+    Resistors, capacitors, inductors, diodes and independent sources have
+    two nodes, MOS devices four (d g s b); other elements are left out.
+    """
+    elements = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        head, colon, card = line.partition(" : ")
+        if not colon or not head.strip().isdigit():
+            continue
+        words = card.split()
+        if not words or words[0].startswith((".", "*", "+")):
+            continue
+        count = _TERMINALS.get(words[0][0].lower())
+        if count is None or len(words) <= count:
+            continue
+        elements[words[0].lower()] = [node.lower() for node in words[1:count + 1]]
+    if not elements:
+        raise MeasurementError(f"{path}: no elements in the listing")
+    return elements
+
+
+def read_ac(path):
+    """Frequencies and complex vectors of a wrdata file of an AC plot.
+
+    Returns (frequency, {name: complex array}); wrdata writes the real and
+    imaginary parts of each vector in two columns under one name.
+    """
+    lines = [line for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no AC data")
+    names = lines[0].lower().split()
+    if not names or names[0] != "frequency" or len(names) % 2 != 1:
+        raise MeasurementError(f"{path}: header {lines[0].strip()!r} is not frequency and pairs of columns")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path}: data is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
+        raise MeasurementError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(names)} names")
+    vectors = {}
+    for k in range(1, len(names), 2):
+        if names[k] != names[k + 1]:
+            raise MeasurementError(f"{path}: columns {names[k]} and {names[k + 1]} are not one complex vector")
+        vectors[names[k]] = data[:, k] + 1j * data[:, k + 1]
+    return data[:, 0], vectors
+
+
+# ----------------------------------------------------------------------
+# frequency runs
+# ----------------------------------------------------------------------
+
+def oscillator_frequencies(corner, folder, points, stop=40e-9, window=15e-9, circuit=None):
+    """Frequency in Hz at each (band, vtune), from a transient of the whole circuit.
+
+    EN rises at 1 ns, and f is taken from v(ip) - v(in) over the last
+    `window` of the run.
+    """
+    folder = Path(folder)
+    jobs = []
+    for band, vtune in points:
+        name = f"f_b{band}_v{vtune:.4f}".replace(".", "p")
+        params = {"ten": 1e-9, **band_bits(band), "vtune": vtune, "sig": 0}
+        path = write_deck(
+            folder / f"{name}.sp", f"nesqo frequency at band {band}, VTUNE {vtune:.4f} V",
+            corner.includes(circuit), params, ["vvt vt_drv 0 {vtune}"],
+            [f"save v({OUTPUT_PINS[0]}) v({OUTPUT_PINS[1]})",
+             f"tran 2p {number(stop)} {number(stop - window - 1e-9)} 4p"]
+            + wrdata(f"{name}.txt", [f"v({pin})" for pin in OUTPUT_PINS]))
+        jobs.append(Job([path], (f"{name}.txt",)))
+    run_all(jobs)
+
+    result = []
+    for band, vtune in points:
+        name = f"f_b{band}_v{vtune:.4f}".replace(".", "p")
+        data = wave.read(folder / f"{name}.txt")
+        lo = data[f"v({OUTPUT_PINS[0]})"] - data[f"v({OUTPUT_PINS[1]})"]
+        result.append(measure.frequency(data["time"], lo, stop - window, stop))
+    return result
+
+
+# ----------------------------------------------------------------------
+# band and VTUNE search
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Setting:
+    band: int
+    vtune: float
+    frequency: float
+    rounds: int
+
+
+def find_setting(simulate, target=2.44e9, band=4, vtune=0.9, tolerance=2e6, slope=-0.02, rounds=6):
+    """Band and VTUNE that give the target frequency within tolerance.
+
+    simulate takes a list of at most two (band, vtune) points, which can
+    run at once, and returns their frequencies in Hz. A higher band code
+    lowers f by about BAND_STEP, and f falls as VTUNE rises. slope is the
+    first guess of df/dVTUNE as a fraction of f per volt. The search makes
+    at most `rounds` calls of simulate.
+    """
+    low, high = VTUNE_RANGE
+    if not low <= vtune <= high:
+        raise ValueError(f"vtune {vtune} outside {VTUNE_RANGE}")
+    band_bits(band)
+    known = {}
+
+    def clip(value):
+        return round(min(max(value, low), high), 4)
+
+    def slope_at(band, centre):
+        # secant through the two points of this band nearest the target
+        points = sorted((abs(f - target), v, f) for (b, v), f in known.items() if b == band)
+        if len(points) >= 2:
+            (_, v0, f0), (_, v1, f1) = points[:2]
+            if v1 != v0 and (f1 - f0) / (v1 - v0) < 0:
+                return (f1 - f0) / (v1 - v0)
+        return slope * centre
+
+    points = [(band, clip(vtune)), (band, clip(vtune - 0.3 if vtune - 0.3 >= low else vtune + 0.3))]
+    for count in range(1, rounds + 1):
+        points = list(dict.fromkeys(point for point in points if point not in known))
+        if not points:
+            break
+        for point, frequency in zip(points, simulate(points)):
+            if not (math.isfinite(frequency) and frequency > 0):
+                raise MeasurementError(f"find_setting: frequency {frequency!r} at band {point[0]}, VTUNE {point[1]} V")
+            known[point] = frequency
+
+        (best_band, vtune), f = min(known.items(), key=lambda item: abs(item[1] - target))
+        if abs(f - target) <= tolerance:
+            return Setting(best_band, vtune, f, count)
+        (band, vtune), f = min(((point, f) for point, f in known.items() if point[0] == band),
+                               key=lambda item: abs(item[1] - target))
+
+        k = slope_at(band, f)
+        wanted = vtune + (target - f) / k
+        if low <= wanted <= high:
+            # secant step, and a second point just beyond it
+            side = 0.02 if wanted < (low + high) / 2 else -0.02
+            points = [(band, clip(wanted)), (band, clip(wanted + side))]
+            continue
+
+        # VTUNE cannot reach the target: move the band
+        step = int(round(math.log(f / target) / math.log(1 + BAND_STEP)))
+        direction = 1 if wanted > high else -1
+        if step * direction <= 0:
+            step = direction
+        new_band = min(max(band + step, 0), BANDS - 1)
+        if new_band == band:
+            raise MeasurementError(f"find_setting: {target / 1e9:g} GHz is outside the tuning range "
+                                   f"(band {band}, VTUNE {vtune} V gives {f / 1e9:.4f} GHz)")
+        moved = f * (1 - BAND_STEP) ** (new_band - band)
+        guess = clip(vtune + (target - moved) / k)
+        band = new_band
+        points = [(band, guess), (band, clip(guess + (0.15 if guess < (low + high) / 2 else -0.15)))]
+
+    raise MeasurementError(f"find_setting: no setting within {tolerance / 1e6:g} MHz of {target / 1e9:g} GHz "
+                           f"after {rounds} rounds of runs")

@@ -1,0 +1,50 @@
+*-----------------------------------------------------------------------
+* nesqo_core.spice  SIPC quadrature core, the drawn block
+*-----------------------------------------------------------------------
+* The I core is driven by +Q and the Q core by -I. Each follower injects
+* into one source node and lags there, which picks Q leading I.
+
+.subckt nesqo_core VDD VSS IREF EN B0 B1 B2 VTUNE IPT INT QPT QNT VBM NBUF
+
+* switching pairs
+xpair_i IPT INT S1 S2 nesqo_pair
+xpair_q QPT QNT S3 S4 nesqo_pair
+
+* coupling followers
+xfol1 VDD QPT S1 nesqo_follower
+xfol2 VDD QNT S2 nesqo_follower
+xfol3 VDD INT S3 nesqo_follower
+xfol4 VDD IPT S4 nesqo_follower
+
+* tail and bias legs
+xtail VDD VSS IREF EN S1 S2 S3 S4 VBS VBM NBUF nesqo_tail
+
+* tuning
+xvar_i IPT INT VTUNE VBM VSS nesqo_var
+xvar_q QPT QNT VTUNE VBM VSS nesqo_var
+xband_i IPT INT B0 B1 B2 VBS VDD VSS nesqo_band
+xband_q QPT QNT B0 B1 B2 VBS VDD VSS nesqo_band
+
+* fixed tank capacitance
+* Across the tank, never to VSS, because a tank node reaches 2.61 V at
+* ff_cold. Each pair is drawn anti-parallel so both sides see the same
+* bottom-plate parasitic. 2 x 0.11 pF across is 0.44 pF per side.
+xcfix_i1 IPT INT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
+xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
+xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
+xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
+
+* estimated wire loads
+* Schematic view only. The follower gates cross between the cores, so
+* those tank nets carry the longest runs.
+cw_ipt  IPT  VSS 40f
+cw_int  INT  VSS 40f
+cw_qpt  QPT  VSS 40f
+cw_qnt  QNT  VSS 40f
+cw_s1   S1   VSS 10f
+cw_s2   S2   VSS 10f
+cw_s3   S3   VSS 10f
+cw_s4   S4   VSS 10f
+cw_vbs  VBS  VSS 20f
+cw_vbm  VBM  VSS 20f
+.ends nesqo_core

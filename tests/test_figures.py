@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------
+# test_figures.py  known answers for steering and band coverage
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from nesqo import MeasurementError, figures
+
+
+def steer_case(depth, count=400):
+    phase = np.linspace(0, 4 * np.pi, count)
+    lo = np.sin(phase)
+    share = 0.5 + 0.5 * depth * np.tanh(8 * lo) / np.tanh(8)
+    return lo, share, 1 - share
+
+
+def test_steer_full_and_partial():
+    assert figures.steer_pct(*steer_case(1.0)) == pytest.approx(100.0, abs=0.5)
+    assert figures.steer_pct(*steer_case(0.6)) == pytest.approx(80.0, abs=0.5)
+
+
+def test_steer_one_way_is_the_smaller_side():
+    lo = np.sin(np.linspace(0, 4 * np.pi, 400))
+    share = np.where(lo > 0, 0.95, 0.3)
+    assert figures.steer_pct(lo, share, 1 - share) == pytest.approx(70.0, abs=1e-9)
+    share = np.where(lo > 0, 0.7, 0.05)
+    assert figures.steer_pct(lo, share, 1 - share) == pytest.approx(70.0, abs=1e-9)
+
+
+def test_steer_swapped_sides_read_low():
+    lo, plus, minus = steer_case(1.0)
+    assert figures.steer_pct(lo, minus, plus) < 1.0
+
+
+def test_steer_rejects_bad_input():
+    lo = np.array([1.0, -1.0])
+    with pytest.raises(MeasurementError):
+        figures.steer_pct(lo, [1.0, 2.0], [1.0])
+    with pytest.raises(MeasurementError):
+        figures.steer_pct(lo, [0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        figures.steer_pct(lo, [1.0, np.nan], [1.0, 1.0])
+    with pytest.raises(MeasurementError):
+        figures.steer_pct(np.array([1.0, 0.5]), [1.0, 1.0], [1.0, 1.0])
+
+
+def sweep(f_start, f_stop):
+    vtunes = np.linspace(0.2, 1.6, 8)
+    return list(zip(vtunes, np.linspace(f_start, f_stop, 8)))
+
+
+def test_overlap_and_gap():
+    bands = {0: sweep(2.50e9, 2.45e9), 1: sweep(2.46e9, 2.41e9), 2: sweep(2.40e9, 2.35e9)}
+    # 0/1 overlap by 10 MHz, 1/2 leave a 10 MHz gap
+    assert figures.overlap_mhz(bands, 2.36e9, 2.52e9) == pytest.approx(-10.0, abs=1e-6)
+    reordered = {5: bands[2], 7: bands[0], 6: bands[1]}
+    assert figures.overlap_mhz(reordered, 2.36e9, 2.52e9) == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_overlap_ignores_junctions_outside_range():
+    bands = {0: sweep(2.70e9, 2.60e9), 1: sweep(2.50e9, 2.40e9), 2: sweep(2.42e9, 2.30e9)}
+    # the 0/1 gap of 100 MHz lies above 2.52 GHz
+    assert figures.overlap_mhz(bands, 2.36e9, 2.52e9) == pytest.approx(20.0, abs=1e-6)
+
+
+def test_monotonic():
+    rising = {0: sweep(2.40e9, 2.45e9), 1: sweep(2.30e9, 2.35e9)}
+    falling = {0: sweep(2.45e9, 2.40e9)}
+    assert figures.monotonic(rising)
+    assert figures.monotonic(falling)
+    assert not figures.monotonic({**rising, 2: sweep(2.45e9, 2.40e9)})
+    folded = {0: [(0.2, 2.45e9), (0.9, 2.40e9), (1.6, 2.44e9)]}
+    assert not figures.monotonic(folded)
+
+
+def test_band_ranges_reject_bad_input():
+    with pytest.raises(MeasurementError):
+        figures.band_ranges({})
+    with pytest.raises(MeasurementError):
+        figures.band_ranges({0: [(0.2, 2.4e9)]})
+    with pytest.raises(MeasurementError):
+        figures.band_ranges({0: [(0.2, 2.4e9), (0.4, float("nan"))]})

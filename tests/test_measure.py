@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------
+# test_measure.py  known answers for the waveform measurements
+# ----------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from nesqo import MeasurementError
+from nesqo import measure
+
+F0 = 2.44e9
+T0 = 1 / F0
+
+
+def sampled(cycles, points=64, seed=1):
+    """Uneven time steps around T0/points, like a transient with a maximum step."""
+    rng = np.random.default_rng(seed)
+    steps = T0 / points * rng.uniform(0.5, 1.5, int(cycles * points))
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+# ----------------------------------------------------------------------
+# crossings
+# ----------------------------------------------------------------------
+
+def test_crossings_direction():
+    t = np.linspace(0.1, 3.1, 3001)
+    v = np.sin(2 * np.pi * t)
+    np.testing.assert_allclose(measure.crossings(t, v), [1.0, 2.0, 3.0], atol=1e-6)
+    np.testing.assert_allclose(measure.crossings(t, v, rising=False), [0.5, 1.5, 2.5], atol=1e-6)
+
+
+def test_crossings_level():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    np.testing.assert_allclose(measure.crossings(t, v, level=0.25), [0.25, 2.25])
+    np.testing.assert_allclose(measure.crossings(t, v, level=0.25, rising=False), [1.75])
+
+
+# ----------------------------------------------------------------------
+# frequency and swing
+# ----------------------------------------------------------------------
+
+def test_frequency_clean():
+    t = sampled(1000)
+    v = 0.5 * np.sin(2 * np.pi * F0 * t + 1.0)
+    f = measure.frequency(t, v, 20 * T0, 980 * T0)
+    assert abs(f / F0 - 1) < 1e-5
+
+
+def test_frequency_noisy():
+    t = sampled(1000, seed=2)
+    rng = np.random.default_rng(3)
+    v = 0.5 * np.sin(2 * np.pi * F0 * t + 2.0) + rng.normal(0, 1e-3, t.size)
+    f = measure.frequency(t, v, 20 * T0, 980 * T0)
+    assert abs(f / F0 - 1) < 1e-5
+
+
+def test_frequency_too_few_cycles():
+    t = sampled(20)
+    v = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(MeasurementError, match="frequency: 4 whole cycles"):
+        measure.frequency(t, v, 2.5 * T0, 7.5 * T0)
+
+
+def test_frequency_glitch():
+    t = sampled(40)
+    v = np.sin(2 * np.pi * F0 * t)
+    glitch = np.argmin(np.abs(t - 20.25 * T0))
+    v[glitch] = -0.1
+    with pytest.raises(MeasurementError, match="irregular"):
+        measure.frequency(t, v, 2 * T0, 38 * T0)
+
+
+def test_frequency_window_outside_data():
+    t = sampled(40)
+    v = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(MeasurementError, match="outside the data"):
+        measure.frequency(t, v, 2 * T0, 60 * T0)
+
+
+def test_frequency_nan():
+    t = sampled(40)
+    v = np.sin(2 * np.pi * F0 * t)
+    v[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.frequency(t, v, 2 * T0, 38 * T0)
+
+
+def test_time_goes_back():
+    t = sampled(40)
+    t[50], t[51] = t[51], t[50]
+    with pytest.raises(MeasurementError, match="time does not increase"):
+        measure.frequency(t, np.sin(2 * np.pi * F0 * t), 2 * T0, 38 * T0)
+
+
+def test_peak_to_peak():
+    t = sampled(50, points=400)
+    v = 0.9 + 0.3 * np.sin(2 * np.pi * F0 * t)
+    v[t > 30 * T0] *= 2
+    assert measure.peak_to_peak(t, v, 5 * T0, 25 * T0) == pytest.approx(0.6, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# envelope and start-up
+# ----------------------------------------------------------------------
+
+def growing(t, start, tau, first, final):
+    amplitude = np.minimum(final, first * np.exp(np.maximum(t - start, 0) / tau))
+    return amplitude * np.sin(2 * np.pi * F0 * t)
+
+
+def test_envelope_of_steady_sine():
+    t = sampled(30, points=200)
+    centre, amplitude = measure.envelope(t, 0.4 * np.sin(2 * np.pi * F0 * t + 0.3), T0)
+    assert centre.size == 30
+    assert centre[0] == pytest.approx(0.5 * T0)
+    np.testing.assert_allclose(amplitude, 0.4, rtol=1e-3)
+
+
+def test_t90_exponential_growth():
+    start, tau, first, final = 10e-9, 5e-9, 1e-3, 0.5
+    t = sampled(490, points=100)
+    v = growing(t, start, tau, first, final)
+    expected = tau * math.log(0.9 * final / first)
+    measured = measure.t90(t, v, T0, start, 150e-9, 200e-9)
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+def test_t90_never_settles():
+    t = sampled(490, points=100)
+    v = growing(t, 10e-9, 5e-9, 1e-3, 0.5)
+    v[t > 190e-9] *= 0.4
+    with pytest.raises(MeasurementError, match="never settles"):
+        measure.t90(t, v, T0, 10e-9, 150e-9, 200e-9)
+
+
+def test_t90_already_settled():
+    t = sampled(490, points=100)
+    with pytest.raises(MeasurementError, match="already"):
+        measure.t90(t, 0.5 * np.sin(2 * np.pi * F0 * t), T0, 10e-9, 150e-9, 200e-9)
+
+
+# ----------------------------------------------------------------------
+# quadrature phase
+# ----------------------------------------------------------------------
+
+def quadrature(lead_deg, cycles=60):
+    t = sampled(cycles, points=100)
+    phase = 2 * np.pi * F0 * t
+    return t, 0.5 * np.sin(phase), 0.5 * np.sin(phase + math.radians(lead_deg))
+
+
+def test_q_lead_plus_90():
+    t, vi, vq = quadrature(90)
+    assert measure.q_lead_deg(t, vi, vq, 10 * T0, 50 * T0) == pytest.approx(90, abs=0.05)
+    assert measure.phase_error_deg(t, vi, vq, 10 * T0, 50 * T0) < 0.05
+
+
+def test_q_lead_swapped_fails_check():
+    t, vi, vq = quadrature(90)
+    lead = measure.q_lead_deg(t, vq, vi, 10 * T0, 50 * T0)
+    assert lead == pytest.approx(-90, abs=0.05)
+    assert not 87.5 <= lead <= 92.5
+    assert measure.phase_error_deg(t, vq, vi, 10 * T0, 50 * T0) > 2.5
+
+
+def test_q_lead_37():
+    t, vi, vq = quadrature(37)
+    assert measure.q_lead_deg(t, vi, vq, 10 * T0, 50 * T0) == pytest.approx(37, abs=0.05)
+
+
+def test_q_lead_near_180():
+    t, vi, vq = quadrature(179.9)
+    assert measure.q_lead_deg(t, vi, vq, 10 * T0, 50 * T0) == pytest.approx(179.9, abs=0.05)
+    t, vi, vq = quadrature(-179.9)
+    assert measure.q_lead_deg(t, vi, vq, 10 * T0, 50 * T0) == pytest.approx(-179.9, abs=0.05)
+
+
+def test_phase_error_93():
+    t, vi, vq = quadrature(93)
+    assert measure.phase_error_deg(t, vi, vq, 10 * T0, 50 * T0) == pytest.approx(3, abs=0.05)
+
+
+def test_q_lead_other_frequency():
+    t = sampled(60, points=100)
+    vi = np.sin(2 * np.pi * F0 * t)
+    vq = np.sin(2 * np.pi * 1.5 * F0 * t)
+    with pytest.raises(MeasurementError, match="crossings of I but"):
+        measure.q_lead_deg(t, vi, vq, 10 * T0, 50 * T0)
+
+
+def test_q_lead_dead_q():
+    t = sampled(60, points=100)
+    with pytest.raises(MeasurementError, match=r"q_lead_deg \(Q\)"):
+        measure.q_lead_deg(t, np.sin(2 * np.pi * F0 * t), np.zeros(t.size) + 1e-3, 10 * T0, 50 * T0)
+
+
+# ----------------------------------------------------------------------
+# pushing and worst case
+# ----------------------------------------------------------------------
+
+SUPPLIES = [1.71, 1.755, 1.80, 1.845, 1.89]
+
+
+def linear_pieces(slopes_mhz_per_v):
+    freq = [2.44e9]
+    for k, slope in enumerate(slopes_mhz_per_v):
+        freq.append(freq[-1] + slope * 1e6 * (SUPPLIES[k + 1] - SUPPLIES[k]))
+    return freq
+
+
+@pytest.mark.parametrize("slopes, largest", [
+    ([-5, -12, -8, -3], 12),
+    ([3, 5, 9, -15], 15),
+    ([-15, 9, 5, 3], 15),
+])
+def test_pushing_known_slopes(slopes, largest):
+    freq = linear_pieces(slopes)
+    assert measure.pushing_mhz_per_v(SUPPLIES, freq) == pytest.approx(largest, rel=1e-6)
+    assert measure.pushing_mhz_per_v(SUPPLIES[::-1], freq[::-1]) == pytest.approx(largest, rel=1e-6)
+    order = [2, 0, 4, 1, 3]
+    shuffled = measure.pushing_mhz_per_v([SUPPLIES[k] for k in order], [freq[k] for k in order])
+    assert shuffled == pytest.approx(largest, rel=1e-6)
+
+
+def test_pushing_bad_input():
+    with pytest.raises(MeasurementError, match="at least two"):
+        measure.pushing_mhz_per_v([1.8], [2.44e9])
+    with pytest.raises(MeasurementError, match="repeated supply"):
+        measure.pushing_mhz_per_v([1.71, 1.8, 1.8], [2.44e9, 2.441e9, 2.442e9])
+    with pytest.raises(MeasurementError, match="3 supplies but 2"):
+        measure.pushing_mhz_per_v([1.71, 1.8, 1.89], [2.44e9, 2.441e9])
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.pushing_mhz_per_v([1.71, 1.8], [2.44e9, np.nan])
+
+
+def test_worst_both_orders():
+    assert measure.worst({"tt": 1.5, "ss_hot": 2.5}) == ("ss_hot", 2.5)
+    assert measure.worst({"ss_hot": 2.5, "tt": 1.5}) == ("ss_hot", 2.5)
+    assert measure.worst({"tt": 2.5, "ss_hot": 1.5}) == ("tt", 2.5)
+    assert measure.worst({"ff_cold": -4.0, "tt": -1.0}) == ("tt", -1.0)
+
+
+def test_worst_bad_input():
+    with pytest.raises(MeasurementError, match="no values"):
+        measure.worst({})
+    with pytest.raises(MeasurementError, match="ss_cold is nan"):
+        measure.worst({"tt": 1.0, "ss_cold": float("nan")})

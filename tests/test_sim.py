@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------
+# test_sim.py  deck writer, ngspice runner and band search
+# ----------------------------------------------------------------------
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from nesqo import MeasurementError, sim, wave
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+RC_LINES = ["v1 in 0 pwl(0 0 1p 1)", "r1 in out 1k", "c1 out 0 1n"]
+
+
+def rc_deck(folder, name="rc", lines=RC_LINES):
+    return sim.write_deck(folder / f"{name}.sp", "rc step", [], {"tau": 1e-6}, lines,
+                          ["tran 10n 3u 0 10n"] + sim.wrdata(f"{name}.txt", ["v(out)"]))
+
+
+# ----------------------------------------------------------------------
+# decks
+# ----------------------------------------------------------------------
+
+def test_deck_layout():
+    text = sim.deck("title line", ["/a/b.spice"], {"vtune": 0.9, "name": "'x'"}, ["r1 a 0 1k"], ["op"])
+    assert text.splitlines() == [
+        "title line", ".include /a/b.spice", ".param vtune=0.9 name='x'", "r1 a 0 1k",
+        ".control", "set num_threads=1", "op", ".endc", ".end"]
+
+
+def test_deck_title_must_be_one_line():
+    with pytest.raises(ValueError):
+        sim.deck("two\nlines")
+    with pytest.raises(ValueError):
+        sim.deck("  ")
+
+
+def test_number_keeps_picoseconds():
+    assert float(sim.number(40.123456789e-9)) == pytest.approx(40.123456789e-9, rel=1e-12)
+
+
+def test_band_bits():
+    assert sim.band_bits(5) == {"b0": 1, "b1": 0, "b2": 1}
+    assert sim.band_bits(0) == {"b0": 0, "b1": 0, "b2": 0}
+    with pytest.raises(ValueError):
+        sim.band_bits(8)
+    with pytest.raises(ValueError):
+        sim.band_bits(1.0)
+
+
+# ----------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------
+
+@needs_ngspice
+def test_rc_run(tmp_path):
+    sim.run(rc_deck(tmp_path), expect=("rc.txt",))
+    data = wave.read(tmp_path / "rc.txt")
+    t = data["time"]
+    k = np.searchsorted(t, 1e-6)
+    assert data["v(out)"][k] == pytest.approx(1 - math.exp(-t[k] / 1e-6), abs=0.01)
+
+
+@needs_ngspice
+def test_failing_run_raises(tmp_path):
+    deck = rc_deck(tmp_path, lines=RC_LINES[:2] + ["c1 out 0 1n", ".include no_such_file.spice"])
+    with pytest.raises(sim.SimulationError):
+        sim.run(deck)
+
+
+@needs_ngspice
+def test_missing_output_raises(tmp_path):
+    with pytest.raises(sim.SimulationError, match="wrote no other.txt"):
+        sim.run(rc_deck(tmp_path), expect=("other.txt",))
+
+
+@needs_ngspice
+def test_run_all_with_a_written_step(tmp_path):
+    first = rc_deck(tmp_path, "first")
+
+    def second():
+        assert (tmp_path / "first.txt").is_file()
+        return rc_deck(tmp_path, "second")
+
+    sim.run_all([sim.Job([first, second], ("second.txt",)), rc_deck(tmp_path, "third")])
+    for name in ("first", "second", "third"):
+        sim.check(tmp_path / f"{name}.sp", (f"{name}.txt",))
+
+
+@needs_ngspice
+def test_run_all_raises_after_every_job(tmp_path):
+    bad = rc_deck(tmp_path, "bad", RC_LINES + [".include no_such_file.spice"])
+    good = rc_deck(tmp_path, "good")
+    with pytest.raises(sim.SimulationError, match="bad.sp"):
+        sim.run_all([bad, good])
+    assert (tmp_path / "good.txt").is_file()
+
+
+def test_check_without_log(tmp_path):
+    with pytest.raises(sim.SimulationError, match="never ran"):
+        sim.check(tmp_path / "absent.sp")
+
+
+# ----------------------------------------------------------------------
+# ngspice text output
+# ----------------------------------------------------------------------
+
+def test_read_print(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("frequency = 1.000000e+06\nonoise.m.x1.m1.id = 2.5e-09\n\n")
+    assert sim.read_print(path) == {"frequency": 1e6, "onoise.m.x1.m1.id": 2.5e-9}
+    path.write_text("frequency 1e6\n")
+    with pytest.raises(MeasurementError):
+        sim.read_print(path)
+
+
+def test_read_listing(tmp_path):
+    path = tmp_path / "listing.txt"
+    path.write_text(
+        "  12 : m.x1.xm1.msky130_fd_pr__nfet_01v8 x1.d x1.g 0 0 x1.xm1:nshort_model l= 1.5e-01\n"
+        "  13 : r.x1.xr.rbody x1.xr.rb x1.b x1.xr:rbody_model w= 3.3e-01\n"
+        "  14 : .model x1.xr:rbody_model r rsh= 3.2e+02\n"
+        "  15 : vdd vdd 0 1.8\n"
+        "junk line\n")
+    assert sim.read_listing(path) == {
+        "m.x1.xm1.msky130_fd_pr__nfet_01v8": ["x1.d", "x1.g", "0", "0"],
+        "r.x1.xr.rbody": ["x1.xr.rb", "x1.b"],
+        "vdd": ["vdd", "0"],
+    }
+
+
+def test_read_ac(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency v(a) v(a) v(b) v(b)\n 1e5 1 2 3 4\n 1e6 5 6 7 8\n")
+    frequency, vectors = sim.read_ac(path)
+    np.testing.assert_allclose(frequency, [1e5, 1e6])
+    np.testing.assert_allclose(vectors["v(b)"], [3 + 4j, 7 + 8j])
+    path.write_text(" frequency v(a) v(b)\n 1e5 1 2\n")
+    with pytest.raises(MeasurementError):
+        sim.read_ac(path)
+
+
+# ----------------------------------------------------------------------
+# corner and band search
+# ----------------------------------------------------------------------
+
+def test_corner_from_env(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+               "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8",
+               "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "3"}
+    corner = sim.Corner.from_env(environ)
+    assert (corner.name, corner.vdd, corner.temp, corner.seed) == ("tt", 1.8, 27.0, 3)
+    assert corner.folder.is_dir()
+    includes = corner.includes()
+    assert includes[:2] == [header.resolve(), netlist.resolve()]
+    assert includes[-1] == (sim.ROOT / sim.PINS).resolve()
+    del environ["SIGNOFF_NETLIST"]
+    with pytest.raises(sim.SimulationError, match="SIGNOFF_NETLIST"):
+        sim.Corner.from_env(environ)
+
+
+def tank(band, vtune):
+    """About 2.1 % per band code and 2 % over VTUNE, slightly bent."""
+    return 2.60e9 * (1 - 0.021) ** band * (1 - 0.02 * (vtune - 0.2) - 0.004 * (vtune - 0.9) ** 2)
+
+
+@pytest.mark.parametrize("target", [2.25e9, 2.36e9, 2.44e9, 2.52e9])
+@pytest.mark.parametrize("start", [(4, 0.9), (0, 0.2), (7, 1.6)])
+def test_find_setting_reaches_target(target, start):
+    calls = []
+
+    def simulate(points):
+        calls.append(points)
+        assert len(points) <= 2
+        return [tank(band, vtune) for band, vtune in points]
+
+    setting = sim.find_setting(simulate, target=target, band=start[0], vtune=start[1])
+    assert abs(setting.frequency - target) <= 2e6
+    assert setting.frequency == tank(setting.band, setting.vtune)
+    assert 0.2 <= setting.vtune <= 1.6
+    assert setting.rounds == len(calls) <= 6
+
+
+def test_find_setting_out_of_range():
+    with pytest.raises(MeasurementError, match="outside the tuning range"):
+        sim.find_setting(lambda points: [tank(b, v) + 0.3e9 for b, v in points], target=2.0e9)
+
+
+def test_find_setting_bad_frequency():
+    with pytest.raises(MeasurementError, match="frequency"):
+        sim.find_setting(lambda points: [float("nan")] * len(points))

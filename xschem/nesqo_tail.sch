@@ -1,0 +1,557 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {-----------------------------------------------------------------------
+nesqo_tail.sch  cascoded tail mirror and always-on bias legs
+-----------------------------------------------------------------------} -420 -420 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=IREF}
+C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=EN}
+C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=T1}
+C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=T2}
+C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=T3}
+C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=T4}
+C {devices/opin.sym} -400 -60 0 0 {name=p9 lab=VBS}
+C {devices/opin.sym} -400 -30 0 0 {name=p10 lab=VBM}
+C {devices/opin.sym} -400 0 0 0 {name=p11 lab=NBUF}
+T {Ratioed nfets use 4 um fingers and at least 8 um in all, so that they bin alike} -420 100 0 0 0.2 0.2 {}
+T {with or without wnflag=1. Without it a W=6 nf=2 device carries a tenth of the current.} -420 140 0 0 0.2 0.2 {}
+T {MD takes back the channel charge that the branch mirrors release onto NG} -420 180 0 0 0.2 0.2 {}
+T {when their cascodes turn on. The filter holds that error for microseconds otherwise.} -420 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPE1
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l100 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l101 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l103 sig_type=std_logic lab=VDD}
+T {EN inverter} -60 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNE1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l104 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l105 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MPE2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l108 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l109 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MNE2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l112 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l113 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MCI
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l116 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l117 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l118 sig_type=std_logic lab=XI}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=l119 sig_type=std_logic lab=VSS}
+T {input cascode, branch density} 1620 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MI
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l120 sig_type=std_logic lab=XI}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l121 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l123 sig_type=std_logic lab=VSS}
+T {1:15 unit, Vov near 0.15 V} 2040 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RF W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 330 0 1 {name=l124 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 0 390 0 1 {name=l125 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {about 300k} -60 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 360 0 0 {name=CF model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l127 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 420 390 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {with the mirror gates fc near 55 kHz} 360 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 360 0 0 {name=MC1
+W=120
+L=0.15
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 330 0 1 {name=l129 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 820 360 0 0 {name=l130 sig_type=std_logic lab=VBCG}
+C {devices/lab_pin.sym} 860 390 0 1 {name=l131 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 860 360 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {Rout over 20k at 0.7 V, ss_cold} 780 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 360 0 0 {name=MT1
+W=240
+L=0.5
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 330 0 1 {name=l133 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1240 360 0 0 {name=l134 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1280 390 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 360 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {15 x unit, 4 um fingers} 1200 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 360 0 0 {name=MC2
+W=120
+L=0.15
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 330 0 1 {name=l137 sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 1660 360 0 0 {name=l138 sig_type=std_logic lab=VBCG}
+C {devices/lab_pin.sym} 1700 390 0 1 {name=l139 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1700 360 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 360 0 0 {name=MT2
+W=240
+L=0.5
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l141 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 2080 360 0 0 {name=l142 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 2120 390 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 360 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MC3
+W=120
+L=0.15
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l145 sig_type=std_logic lab=T3}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l146 sig_type=std_logic lab=VBCG}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l147 sig_type=std_logic lab=X3}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 720 0 0 {name=MT3
+W=240
+L=0.5
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 690 0 1 {name=l149 sig_type=std_logic lab=X3}
+C {devices/lab_pin.sym} 400 720 0 0 {name=l150 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 440 750 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 720 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 720 0 0 {name=MC4
+W=120
+L=0.15
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 690 0 1 {name=l153 sig_type=std_logic lab=T4}
+C {devices/lab_pin.sym} 820 720 0 0 {name=l154 sig_type=std_logic lab=VBCG}
+C {devices/lab_pin.sym} 860 750 0 1 {name=l155 sig_type=std_logic lab=X4}
+C {devices/lab_pin.sym} 860 720 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 720 0 0 {name=MT4
+W=240
+L=0.5
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 690 0 1 {name=l157 sig_type=std_logic lab=X4}
+C {devices/lab_pin.sym} 1240 720 0 0 {name=l158 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1280 750 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 720 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 720 0 0 {name=MSN
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 690 0 1 {name=l161 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1660 720 0 0 {name=l162 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 1700 750 0 1 {name=l163 sig_type=std_logic lab=VBCG}
+C {devices/lab_pin.sym} 1700 720 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {gates the cascodes, filter stays charged} 1620 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 720 0 0 {name=MSP
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=l165 sig_type=std_logic lab=VBCG}
+C {devices/lab_pin.sym} 2080 720 0 0 {name=l166 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2120 690 0 1 {name=l167 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 2120 720 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=MSO
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=l169 sig_type=std_logic lab=VBCG}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=l170 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1080 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1080 0 0 {name=MNP
+W=1.6
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1050 0 1 {name=l173 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 400 1080 0 0 {name=l174 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 440 1110 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 1080 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {about 10 uA} 360 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1080 0 0 {name=MPD
+W=16
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1110 0 1 {name=l177 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 820 1080 0 0 {name=l178 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 860 1050 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 1080 0 1 {name=l180 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1080 0 0 {name=MPS
+W=16
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 1110 0 1 {name=l181 sig_type=std_logic lab=VBM}
+C {devices/lab_pin.sym} 1240 1080 0 0 {name=l182 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1280 1050 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 1080 0 1 {name=l184 sig_type=std_logic lab=VDD}
+T {VBS and VBM leg} 1200 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1080 0 0 {name=MPC
+W=16
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 1110 0 1 {name=l185 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1660 1080 0 0 {name=l186 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1700 1050 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 1080 0 1 {name=l188 sig_type=std_logic lab=VDD}
+T {cascode bias leg} 1620 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1080 0 0 {name=RM W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 1050 0 1 {name=l189 sig_type=std_logic lab=VBM}
+C {devices/lab_pin.sym} 2100 1110 0 1 {name=l190 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 2080 1080 0 0 {name=l191 sig_type=std_logic lab=VSS}
+T {VBM about 0.2 V over VBS} 2040 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MS
+W=4.5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l192 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l193 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1440 0 1 {name=l195 sig_type=std_logic lab=VSS}
+T {near its zero-tempco current} -60 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1440 0 0 {name=CBS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1410 0 1 {name=l196 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1440 0 0 {name=CBM model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 1410 0 1 {name=l198 sig_type=std_logic lab=VBM}
+C {devices/lab_pin.sym} 840 1470 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1260 1440 0 0 {name=RC W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 1410 0 1 {name=l200 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1260 1470 0 1 {name=l201 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1240 1440 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {mirror Vds near 0.27 V} 1200 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1440 0 0 {name=MBC
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 1410 0 1 {name=l203 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1660 1440 0 0 {name=l204 sig_type=std_logic lab=VBR}
+C {devices/lab_pin.sym} 1700 1470 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1440 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1440 0 0 {name=CBC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1410 0 1 {name=l207 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 2100 1470 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {holds VBC at enable} 2040 1500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CBCC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 1 {name=l209 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 0 1830 0 1 {name=l210 sig_type=std_logic lab=ENI}
+T {returns cascode gate charge} -60 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=MD
+W=152
+L=0.5
+nf=38
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1770 0 1 {name=l211 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 400 1800 0 0 {name=l212 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 440 1830 0 1 {name=l213 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 440 1800 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {cancels mirror channel charge} 360 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=MPN
+W=96
+L=2
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1830 0 1 {name=l215 sig_type=std_logic lab=NBUF}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l216 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 860 1770 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 1800 0 1 {name=l218 sig_type=std_logic lab=VDD}
+T {50 uA, always on} 780 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1800 0 0 {name=MNB
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 1770 0 1 {name=l219 sig_type=std_logic lab=NBUF}
+C {devices/lab_pin.sym} 1240 1800 0 0 {name=l220 sig_type=std_logic lab=NBUF}
+C {devices/lab_pin.sym} 1280 1830 0 1 {name=l221 sig_type=std_logic lab=NBS}
+C {devices/lab_pin.sym} 1280 1800 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {1:24 to buffer tails} 1200 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1800 0 0 {name=MNBS
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 1770 0 1 {name=l223 sig_type=std_logic lab=NBS}
+C {devices/lab_pin.sym} 1660 1800 0 0 {name=l224 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 1830 0 1 {name=l225 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1800 0 1 {name=l226 sig_type=std_logic lab=VSS}
+T {copies the buffer enable switch} 1620 1860 0 0 0.15 0.15 {}
