@@ -3,31 +3,22 @@
 # ----------------------------------------------------------------------
 import os
 
-import numpy as np
+from nesqo import figures, measure, wave
 
-from nesqo import MeasurementError, figures, measure, wave
-
-BANDS = range(8)
-STEPS = np.round(np.arange(0.2, 1.61, 0.2), 3)
-WINDOW = 4e-9
-TOLERANCE = 5e-3
+BANDS = 8
+STEPS = 8
+START, STOP = 25e-9, 35e-9
 RANGE_LOW, RANGE_HIGH = 2.36e9, 2.52e9
 
-sweeps = {}
-for band in BANDS:
-    data = wave.read(os.path.join(os.environ["SIGNOFF_DIR"], f"tune_{band}.txt"))
-    t = data["time"]
-    lo = data["v(ip)"] - data["v(in)"]
-    vtune = data["v(vtune)"]
-    points = []
-    for step in STEPS:
-        # the end of the step, found from VTUNE itself
-        held = np.flatnonzero(np.abs(vtune - step) < TOLERANCE)
-        if held.size == 0 or t[held[-1]] - t[held[0]] < WINDOW:
-            raise MeasurementError(f"band {band}: VTUNE does not settle at {step} V")
-        start, stop = t[held[-1]] - WINDOW, t[held[-1]]
-        points.append((step, measure.frequency(t, lo, start, stop)))
-    sweeps[band] = points
+sweeps = {band: [] for band in range(BANDS)}
+for point in range(BANDS * STEPS):
+    band, step = divmod(point, STEPS)
+    vtune = round(0.2 + 0.2 * step, 3)
+    data = wave.read(os.path.join(os.environ["SIGNOFF_DIR"], f"tune_{point}"))
+    frequency = measure.frequency(data["time"], data["v(ip)"] - data["v(in)"], START, STOP)
+    sweeps[band].append((vtune, frequency))
+
+for band, points in sweeps.items():
     print(f"band {band}: " + " ".join(f"{v:.1f}V {f / 1e9:.4f}" for v, f in points))
 
 ranges = figures.band_ranges(sweeps)

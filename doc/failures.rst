@@ -46,3 +46,85 @@ slow threshold, and part of the loss flows through the common-mode path of the
 gate driver and the VBS source. Widening the driver's pfet from 6 to 12 um
 recovered about 1.4 of Q. A 144 um switch would give about 32 at ss_hot for
 about 0.09 pF more off capacitance per side, which is not applied yet.
+
+5. Tail input cascode on the switched gate line
+-----------------------------------------------
+
+With EN low, IREF had no path and every bias rose, because the input cascode
+took its gate from the line that EN switches. It is now fed from the unswitched
+cascode bias VBC.
+
+6. Tail mirror in triode
+------------------------
+
+The cascode's gate-source voltage with body effect is about 0.88 V, which left
+the mirror devices at 0.09 V drain-source. VBC is raised with a poly resistor,
+so the mirror sits at about 0.27 V.
+
+7. Model bins chosen by total width
+-----------------------------------
+
+Without ``wnflag=1`` ngspice picks the kit's model bin from the total width. At
+L 0.15 um a W 6 um, nf 2 device carried a tenth of the current of a W 3 um, nf 1
+device, and W 6 um, nf 4 stopped with a fatal model error. Every deck and the
+sign-off configuration set ``wnflag=1``, and ratioed tail devices use 4 um
+fingers.
+
+8. Charge kick on the filtered mirror gate at enable
+----------------------------------------------------
+
+When the cascodes turn on, the branch mirrors release channel charge onto the
+filtered gate line. The branch current overshot by 27 % and would have decayed
+only with the 3 us filter. A dummy nfet on that node, driven by the inverted EN,
+takes the charge back, and the error 400 ns after enable is now -2.5 % to +1.5 %
+over five corners.
+
+9. Cascode bias dip at enable
+-----------------------------
+
+The cascode gates pulled VBC down by 0.18 V at enable. A 0.24 pF MIM from the
+buffered EN and a larger decoupling capacitor on VBC hold it.
+
+10. Buffer enable switch over stress
+------------------------------------
+
+A series switch above the buffer's tail coupled the tail node's ripple into its
+gate and reached 1.96 V at ff_cold. The switch is now under the tail device,
+with a matching switch under the NBUF diode, without which the buffer current
+fell by about 25 %.
+
+11. Steering read across the whole LO cycle
+-------------------------------------------
+
+Gate-drain feedthrough in the mixer model gave steering shares of -1.8 % and
+101.8 % near the LO edges. Shares are now read within 10 % of each LO extreme,
+where the slope is zero.
+
+12. First tank 12 % high, then 8 % low
+--------------------------------------
+
+The first whole circuit ran at 2.73 GHz at band 4 and VTUNE 0.9 V, because the
+device and wiring parasitics came to well under the 0.6 pF planned. A fixed MIM
+across the tank was added, first sized as if it loaded one side, which gave
+2.25 GHz, because a capacitance across the tank counts twice on each side. Two
+anti-parallel 7.5 um MIMs per core give 0.44 pF per side and 2.434 GHz at tt
+(``osc``).
+
+13. VTUNE staircase too fast for the varactor bias
+--------------------------------------------------
+
+The first ``tune`` bench stepped VTUNE every 6 ns, and VTUNE never settled
+within 5 mV. The varactor gates settle through their bias resistors with a
+time constant of several nanoseconds, and VTUNE carries about 8 mV of ripple at
+twice the carrier. Each point is now its own run with VTUNE held from the start.
+
+14. Supply ripple reaches the varactor gates
+--------------------------------------------
+
+A 20 mVpp, 16 MHz square on VDD gave 21.7 MHz/V of pushing at tt, against
+about 14 MHz/V for a DC supply step near 1.8 V, and a first sideband of
+-41.3 dBc (``ripple``). The tank nodes follow VDD, and the 5 kOhm gate
+resistors put the gate's corner near 7 MHz, so the ripple crossed both coupling
+MIMs. The gate resistors are now 1 kOhm, which moves that corner near 34 MHz
+and gives 15.2 MHz/V and -44.4 dBc. The varactor's Q at VTUNE 0.2 V falls from
+73 to 48.

@@ -78,3 +78,33 @@ def overlap_mhz(sweeps, low_hz, high_hz):
     if not overlaps:
         raise MeasurementError("no pair of adjacent bands meets inside the range")
     return min(overlaps) / 1e6
+
+
+def fm_deviation_hz(t, v, modulation_hz, start, stop):
+    """Peak frequency deviation at modulation_hz, from cycle-by-cycle frequency in [start, stop].
+
+    Each rising zero crossing gives one cycle's frequency at the cycle's midpoint, and a sine and
+    cosine at the modulation frequency plus a constant are fitted to them by least squares. The
+    window must hold at least one whole modulation period.
+    """
+    from nesqo import measure
+
+    if stop - start < 1.0 / modulation_hz:
+        raise MeasurementError("fm_deviation_hz: the window is shorter than one modulation period")
+    times = measure.crossings(t, v)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < 20:
+        raise MeasurementError(f"fm_deviation_hz: only {times.size} crossings in the window")
+    middle = 0.5 * (times[1:] + times[:-1])
+    frequency = 1.0 / np.diff(times)
+    phase = 2 * np.pi * modulation_hz * middle
+    basis = np.column_stack([np.ones_like(middle), np.sin(phase), np.cos(phase)])
+    (_, sine, cosine), *_ = np.linalg.lstsq(basis, frequency, rcond=None)
+    return float(np.hypot(sine, cosine))
+
+
+def spur_dbc(deviation_hz, modulation_hz):
+    """Level of each first FM sideband for a small peak deviation, in dBc."""
+    if deviation_hz <= 0 or modulation_hz <= 0:
+        raise MeasurementError("spur_dbc needs a positive deviation and modulation frequency")
+    return 20 * np.log10(deviation_hz / (2 * modulation_hz))

@@ -80,3 +80,30 @@ def test_band_ranges_reject_bad_input():
         figures.band_ranges({0: [(0.2, 2.4e9)]})
     with pytest.raises(MeasurementError):
         figures.band_ranges({0: [(0.2, 2.4e9), (0.4, float("nan"))]})
+
+
+def fm_signal(deviation, carrier=2.44e9, modulation=16e6, stop=150e-9, step=2e-12):
+    t = np.arange(0, stop, step)
+    phase = 2 * np.pi * carrier * t - deviation / modulation * np.cos(2 * np.pi * modulation * t)
+    return t, np.sin(phase)
+
+
+def test_fm_deviation_known_answer():
+    t, v = fm_signal(300e3)
+    assert figures.fm_deviation_hz(t, v, 16e6, 20e-9, 145e-9) == pytest.approx(300e3, rel=0.02)
+    t, v = fm_signal(600e3)
+    assert figures.fm_deviation_hz(t, v, 16e6, 20e-9, 145e-9) == pytest.approx(600e3, rel=0.02)
+
+
+def test_fm_deviation_rejects_short_window():
+    t, v = fm_signal(300e3)
+    with pytest.raises(MeasurementError):
+        figures.fm_deviation_hz(t, v, 16e6, 20e-9, 60e-9)
+
+
+def test_spur_level():
+    # 20 MHz/V on the square's 12.7 mV fundamental is about -42 dBc
+    assert figures.spur_dbc(20e6 * 0.0127, 16e6) == pytest.approx(-42.0, abs=0.1)
+    assert figures.spur_dbc(10e6 * 0.0127, 16e6) == pytest.approx(-48.0, abs=0.1)
+    with pytest.raises(MeasurementError):
+        figures.spur_dbc(0.0, 16e6)

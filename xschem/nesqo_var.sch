@@ -28,7 +28,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RMP W=0.35 L=19.1 model=res_
 C {devices/lab_pin.sym} 400 -430 0 1 {name=l14 sig_type=std_logic lab=MP}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l15 sig_type=std_logic lab=VBM}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RGP W=0.35 L=4.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RGP W=1.41 L=3.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -280 0 1 {name=l17 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 400 -220 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l19 sig_type=std_logic lab=VSS}
@@ -322,8 +322,9 @@ C {devices/lab_pin.sym} 1100 80 0 0 {name=l82 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1140 80 0 1 {name=l83 sig_type=std_logic lab=VTUNE}
 T {CT, CG: two 24 x 24 um plates per position, 2.33 pF,
 bottom plate (c1) toward the tank} 0 -500 0 0 0.25 0.25 {}
-T {RM 20k, RG 5k: far above the 14 Ohm reactance at MP and GP.
-RG is kept small so that the VTUNE-to-gate corner stays at 5 to 7 MHz.} 480 -420 0 0 0.25 0.25 {}
+T {RM 20k, RG 1k: far above the 14 Ohm reactance at MP and GP.
+RG puts the gate corner near 34 MHz, so a 16 MHz supply ripple that
+comes through the MIMs is partly shunted before it reaches the gate.} 480 -420 0 0 0.25 0.25 {}
 T {16 x W=216 L=0.15 per side: 2.27 pF at VTUNE 0.2 V, gate swing 0.24 V at A = 0.72 V.
 Repeated rather than one wide device, because the kit model has fixed
 50 Ohm body resistors per instance and no bin above W = 1010 um.} 0 250 0 0 0.25 0.25 {}
@@ -343,7 +344,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -400 0 0 {name=RMN W=0.35 L=19.1 model=res
 C {devices/lab_pin.sym} 1800 -430 0 1 {name=l92 sig_type=std_logic lab=MN}
 C {devices/lab_pin.sym} 1800 -370 0 1 {name=l93 sig_type=std_logic lab=VBM}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1800 -250 0 0 {name=RGN W=0.35 L=4.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -250 0 0 {name=RGN W=1.41 L=3.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 -280 0 1 {name=l95 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1800 -220 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l97 sig_type=std_logic lab=VSS}

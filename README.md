@@ -1,0 +1,90 @@
+<!--
+  README.md  Nesqo quadrature LC oscillator IP
+-->
+# Nesqo
+
+Nesqo is a 2.44 GHz quadrature LC oscillator IP on SKY130 for the 2.4 GHz radio of a
+wearable health-monitoring chip. It is a source-injection parallel-coupled QVCO
+(SIPC-QVCO, after Choi, Shin and Lee, "A Low-Phase Noise LC-QVCO in CMOS Technology",
+Section II). Two NMOS cross-coupled LC cores (I and Q) are locked in quadrature by four
+source followers. Each follower is driven from the other core's tank and injects into
+one switching transistor's source node, with its drain at VDD, so its flicker noise never
+flows through a tank. The I core is driven by +Q and the Q core by -I, and the lag of
+each follower into its capacitive source node selects Q leading I by +90 degrees.
+
+## 1. Block diagram
+
+The figure shows one tank side per inductor half and the follower wiring.
+
+```
+ VDD ─────┬────────┬──────────── centre taps ─────────────┬────────┬──────
+        L_IP     L_IN        (ind_q10, outside the core)  L_QP     L_QN
+          │IPT     │INT                                    │QPT     │QNT
+   var_I, band_I, fixed C                         var_Q, band_Q, fixed C
+   M1 d=IPT g=INT s=S1    M2 d=INT g=IPT s=S2    M3 d=QPT g=QNT s=S3    M4 d=QNT g=QPT s=S4
+          S1 ──CDEG── S2                                 S3 ──CDEG── S4
+   F1 g=QPT s=S1  F2 g=QNT s=S2                   F3 g=INT s=S3  F4 g=IPT s=S4  (drains at VDD)
+          T1           T2   ◄── nesqo_tail: 4 cascoded 1.5 mA branches, EN ──►   T3           T4
+   IPT, INT ─► nesqo_buf ─► IP, IN ─► mixer_lo     QPT, QNT ─► nesqo_buf ─► QP, QN ─► mixer_lo
+```
+
+## 2. Blocks
+
+The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The levels
+above them are hand-written SPICE in `spice/`.
+
+| Cell | View | Content |
+|------|------|---------|
+| `nesqo_pair` | xschem | M1 and M2 nfet_01v8 (W 50 um, L 0.15 um), bodies at their own sources, CDEG cap_mim_m3_1 of 0.4 pF |
+| `nesqo_follower` | xschem | one nfet_01v8 (W 20 um), drain at VDD, body at source |
+| `nesqo_var` | xschem | inversion-mode pfet_01v8 varactors (S = D = B = VTUNE), gates at VSS through poly, two series MIMs with the midpoint at VBM |
+| `nesqo_band` | xschem | three binary MIM bits, differential nfet_01v8 switches with body at VBS, gate drivers on VDD |
+| `nesqo_tail` | xschem | cascoded 1:15 mirror into T1 to T4, RC filter on the mirror gate, EN gating, always-on VBS, VBM and buffer bias legs |
+| `nesqo_buf` | xschem | CML pair, MIM-coupled inputs biased from VBM, poly loads, 1.2 mA tail gated by EN |
+| `nesqo_core` | SPICE | both pairs, four followers, tail, varactors, band banks, fixed tank MIMs, estimated wire loads |
+| `nesqo` | SPICE | the IP: core, four inductor halves and two buffers |
+| `ind_q10` | SPICE model | 2.0 nH tank half with series R for Q = 10 at 2.44 GHz and met5's tc1 |
+| `mixer_lo` | SPICE model | next stage: a Gilbert mixer's LO port, two nfet_01v8 pairs on 0.25 mA tails, poly loads, 30 fF per pin |
+
+## 3. Pins
+
+The IP has the pins below.
+
+| Pin | Direction | Level | Function |
+|-----|-----------|-------|----------|
+| VDD, VSS | supply | 1.71 to 1.89 V | one supply, inductor centre taps at VDD |
+| IREF | input | 100 uA into the pin | reference current |
+| EN | input | CMOS 1.8 V | 1 oscillates, 0 turns the tails and buffers off while the bias legs stay on |
+| B[2:0] | input | CMOS 1.8 V | band code, a higher code adds capacitance |
+| VTUNE | input | 0.2 to 1.6 V | fine tuning, ground-referred |
+| IP, IN, QP, QN | output | CML | LO into the mixer, Q leads I by +90 degrees |
+
+## 4. Results
+
+RESULTS_TABLE
+
+## 5. Use
+
+The build needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 with NumPy
+and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list.
+
+```
+make osc            # the whole oscillator at tt, printing its figures
+make check          # netlists, pytest, signoff run on each configuration, pending list
+```
+
+`make tune`, `make startup`, `make push`, `make pn` and `make stress` run one bench, and
+`CORNER=ss_hot` picks another corner. CI runs `.ci/run`, which installs what it uses and
+calls `make check`.
+
+## 6. Verification
+
+The benches are plain ngspice decks (`benches/*.sp`) or Python command benches
+(`benches/*.py`) that write their own decks around the corner's models. Their
+measurements are product code in `nesqo/`, with known-answer tests in `tests/`. The
+limits are the specification's, in `signoff/nesqo.limits.toml`, and `signoff/nesqo.toml`
+adds the cells and benches. Rows not met yet, and parts not built yet, are listed in
+`signoff/pending`. Design failures met while building are in `doc/failures.rst`, and the
+review findings with the runs that cover them are in `doc/design_review.rst`.
