@@ -9,7 +9,7 @@ CONFIG    := signoff/nesqo.toml
 PYTHON    ?= python3
 CORNER    ?= tt
 
-.PHONY: all netlist osc tune startup push pn stress test check clean
+.PHONY: all netlist osc tune startup push pn stress ripple blocks test check clean
 
 all: netlist
 
@@ -29,8 +29,19 @@ build/xschem/%.spice: xschem/%.sch
 #-----------------------------------------------------------------------
 # One bench at one corner
 #-----------------------------------------------------------------------
-osc tune startup push pn stress: netlist
+osc tune startup push pn stress ripple: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# block benches at tt, each in its own run folder two levels down
+BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+blocks: netlist
+	@for bench in $(BLOCKS); do \
+	  mkdir -p build/block_$$bench; \
+	  (cd build/block_$$bench && ngspice -b ../../benches/blocks/$$bench.sp >$$bench.log 2>&1) \
+	    || { echo "$$bench failed, see build/block_$$bench/$$bench.log"; exit 1; }; \
+	  echo "$$bench: build/block_$$bench/$$bench.log"; \
+	done
 
 #-----------------------------------------------------------------------
 # Tests and sign-off

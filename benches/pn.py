@@ -25,8 +25,10 @@ PHASES = 12
 CHARGE = 10e-15
 EDGE = 2e-12
 WIDTH = 8e-12
-FIRST = 40e-9
+FIRST = 50e-9
 SPACING = 16
+LINEARITY = 4
+SETTLED = 0.01
 STEP = 2e-12
 MAX_STEP = 4e-12
 
@@ -53,7 +55,7 @@ class Source:
     branch: tuple
     density: dict
     output: dict
-    share: dict = None
+    share: np.ndarray = None
 
 
 # ----------------------------------------------------------------------
@@ -64,10 +66,14 @@ def tank_vectors():
     return [f"v({node})" for node in TANK]
 
 
-def isf_deck(corner, folder, setting, name, node, charge, period):
+def isf_deck(corner, folder, setting, name, node, charge, period, count=PHASES):
     spacing = (SPACING + 1 / PHASES) * period
-    stop = FIRST + PHASES * spacing - period / 2
+    stop = FIRST + count * spacing - period / 2
     amplitude = charge / (WIDTH + EDGE)
+
+    # The reference run keeps the source at zero amplitude, so that its
+    # breakpoints, and so its time steps, match the perturbed runs up to the
+    # first injection.
     lines = ["vvt vt_drv 0 {vtune}",
              f"iinj 0 {node} pulse(0 {sim.number(amplitude)} {sim.number(FIRST)} {sim.number(EDGE)} "
              f"{sim.number(EDGE)} {sim.number(WIDTH)} {sim.number(spacing)})"]
@@ -96,22 +102,38 @@ def injection_times(period):
     return FIRST + EDGE + WIDTH / 2 + spacing * np.arange(PHASES), spacing
 
 
-def lasting_shifts(reference, perturbed, period):
-    """Phase after each injection, the mean of I and Q, less the phase before it."""
+def lasting_shifts(reference, perturbed, period, count=PHASES):
+    """Lasting phase shift of each of the first count injections, in radians.
+
+    The phase that I and Q keep apart after an injection decays through the
+    coupling, while their common phase stays, so the two are averaged.
+    """
     times, spacing = injection_times(period)
     starts = list(times) + [times[-1] + spacing]
     levels = []
-    for k, (ref, pert) in enumerate(zip(reference[1:], perturbed[1:])):
+    for ref, pert in zip(reference[1:], perturbed[1:]):
         before = ref[(ref > FIRST - 12 * period) & (ref < FIRST)]
         if abs(noise.phase_shift(before, pert, period)) > 1e-6:
             raise MeasurementError("pn: perturbed and reference runs differ before the first injection")
         channel = []
-        for j in range(PHASES):
+        for j in range(count):
             window = ref[(ref > starts[j] + period) & (ref < starts[j + 1] - period / 4)]
             channel.append(noise.phase_shift(window, pert, period))
         levels.append(channel)
     levels = np.mean(levels, axis=0)
     return np.diff(np.concatenate([[0.0], levels]))
+
+
+def settled(path):
+    """Refuse a reference run whose amplitude still moves at the first injection."""
+    data = wave.read(path)
+    t = data["time"]
+    i = data[f"v({TANK[0]})"] - data[f"v({TANK[1]})"]
+    before = measure.peak_to_peak(t, i, FIRST - 5e-9, FIRST)
+    after = measure.peak_to_peak(t, i, t[-1] - 5e-9, t[-1])
+    if abs(before / after - 1) > SETTLED:
+        raise MeasurementError(f"pn: swing {before:.4f} V before the first injection but {after:.4f} V at the end, "
+                               f"so the oscillator has not settled by {FIRST * 1e9:g} ns")
 
 
 def injection_phases(reference, period):
@@ -147,6 +169,11 @@ def noise_deck(corner, folder, setting, carrier):
     return path, tuple(expect)
 
 
+def ac_outputs(count):
+    names = [f"iac{k}" for k in range(len(NODES))] + [f"ibr{k}" for k in range(count)]
+    return tuple(f"ac_{name}_{band}.txt" for name in names for band in ("low", "high"))
+
+
 def ac_deck(corner, folder, setting, carrier, branches):
     lines = ["vvt vt_drv 0 {vtune}"]
     names = [f"iac{k}" for k in range(len(NODES))] + [f"ibr{k}" for k in range(len(branches))]
@@ -163,7 +190,7 @@ def ac_deck(corner, folder, setting, carrier, branches):
                     f"alter @{name}[acmag] = 0"]
     path = sim.write_deck(folder / "ac.sp", "nesqo pn transimpedances at the operating point",
                           corner.includes(), params(setting), lines, control)
-    return path, tuple(f"ac_{name}_{band}.txt" for name in names for band in ("low", "high"))
+    return path, ac_outputs(len(branches))
 
 
 def noise_name(element, kind):
@@ -198,7 +225,7 @@ def group_of(element):
     return "other"
 
 
-def read_noise(folder, carrier):
+def read_noise(folder):
     """Output noise power (V^2/Hz) per noise vector, at each output node and frequency."""
     tables = {}
     for k in range(len(NODES)):
@@ -233,6 +260,10 @@ def select_sources(elements, tables):
 
 def internal(branch):
     return any(node not in NODES and node != GROUND for node in branch)
+
+
+def inner_branches(sources):
+    return sorted({source.branch for source in sources if internal(source.branch)})
 
 
 def unit(node):
@@ -270,7 +301,6 @@ def attach_shares(sources, branches, transfers, carrier):
         raise MeasurementError(f"pn: AC frequencies {frequencies} are not {wanted}")
     impedance = np.stack([transfers[f"iac{k}"][1] for k in range(len(NODES))], axis=1)
 
-    noise_frequency = {0: 0, 1: 1, 2: 2}
     for source in sources:
         a, b = source.branch
         shares, voltages = [], []
@@ -285,8 +315,9 @@ def attach_shares(sources, branches, transfers, carrier):
             shares.append(share)
             voltages.append(v)
         source.share = np.array(shares)
-        for m, n in noise_frequency.items():
-            power = np.sum(np.abs(voltages[n]) ** 2)
+        # .noise ran at the offsets and the carrier, the first AC frequencies
+        for m in range(len(OFFSETS) + 1):
+            power = np.sum(np.abs(voltages[m]) ** 2)
             if power <= 0:
                 raise MeasurementError(f"pn: {source.name} reaches none of the eight nodes")
             source.density[m] = sum(source.output[k, m] for k in range(len(NODES))) / power
@@ -296,8 +327,12 @@ def attach_shares(sources, branches, transfers, carrier):
 # estimate
 # ----------------------------------------------------------------------
 
-def estimate(gammas, sources, keep=None):
-    """L at each offset in dBc/Hz from the ISF rows of NODES; keep masks the nodes used."""
+def estimate(gammas, sources, keep=None, white=True):
+    """L at each offset in dBc/Hz from the ISF rows of NODES.
+
+    keep masks the nodes used; white=False leaves out the noise near the
+    carrier and its harmonics.
+    """
     gammas = np.array(gammas, dtype=float)
     if keep is not None:
         gammas = gammas * np.asarray(keep, dtype=float)[:, None]
@@ -306,7 +341,8 @@ def estimate(gammas, sources, keep=None):
         entries = []
         for source in sources:
             gamma = noise.equivalent_isf(gammas, source.share[m], source.share[len(OFFSETS):])
-            entries.append({"gamma": gamma, "white": source.density[len(OFFSETS)], "low": [source.density[m]]})
+            entries.append({"gamma": gamma, "white": source.density[len(OFFSETS)] if white else 0.0,
+                            "low": [source.density[m]]})
         result.append(float(noise.phase_noise_dbc([offset], entries)[0]))
     return result
 
@@ -319,89 +355,99 @@ def power(dbc):
 # bench
 # ----------------------------------------------------------------------
 
-def main():
-    started = time.monotonic()
-    corner = sim.Corner.from_env()
-    folder = corner.folder / "pn"
-    folder.mkdir(parents=True, exist_ok=True)
-
-    print(f"Phase noise at {corner.name} is an estimate: Hajimiri and Lee's ISF from charge injection, "
-          "with device noise densities from .noise at the DC operating point.")
-
-    # 2.44 GHz setting
+def run(corner, folder):
+    """Find the 2.44 GHz setting, then run the injections, .noise and .ac; return the setting."""
     setting = sim.find_setting(
         lambda points: sim.oscillator_frequencies(corner, folder / "setting", points), target=TARGET)
-    print(f"band = {setting.band}")
-    print(f"vtune_v = {setting.vtune:.4f}")
-    print(f"f_ghz = {setting.frequency / 1e9:.5f}")
     period = 1 / setting.frequency
+    (folder / "setting.txt").write_text(f"{setting.band} {float(setting.vtune)!r} {float(setting.frequency)!r}\n")
 
-    # injection runs, and the noise runs beside them
+    # injection runs, with .noise and then .ac in one slot beside them
     jobs = [isf_deck(corner, folder, setting, "ref", TANK[0], 0.0, period)]
     jobs += [isf_deck(corner, folder, setting, f"inj{k}", node, CHARGE, period) for k, node in enumerate(NODES)]
-    jobs.append(isf_deck(corner, folder, setting, "half", TANK[0], CHARGE / 2, period))
+    jobs.append(isf_deck(corner, folder, setting, "half", TANK[0], CHARGE / 2, period, LINEARITY))
     noise_path, noise_expect = noise_deck(corner, folder, setting, setting.frequency)
-    state = {}
 
-    def second_step():
+    def transimpedance_deck():
         sim.check(noise_path, noise_expect)
-        elements = sim.read_listing(folder / "listing.txt")
-        tables = read_noise(folder, setting.frequency)
-        sources, left = select_sources(elements, tables)
-        branches = sorted({source.branch for source in sources if internal(source.branch)})
-        state.update(sources=sources, left=left, branches=branches)
-        path, expect = ac_deck(corner, folder, setting, setting.frequency, branches)
-        state["ac_expect"] = expect
-        return path
+        sources, _ = select_sources(sim.read_listing(folder / "listing.txt"), read_noise(folder))
+        return ac_deck(corner, folder, setting, setting.frequency, inner_branches(sources))[0]
 
-    sim.run_all([sim.Job([noise_path, second_step])] + jobs)
-    sim.check(folder / "ac.sp", state["ac_expect"])
+    sim.run_all([sim.Job([noise_path, transimpedance_deck])] + jobs)
+    return setting
+
+
+def analyse(folder, setting):
+    """Print the estimate from the runs in folder."""
+    period = 1 / setting.frequency
 
     # ISF of each node
     reference = quadrature(folder / "ref.txt")
+    settled(folder / "ref.txt")
     gammas = np.array([noise.isf(lasting_shifts(reference, quadrature(folder / f"inj{k}.txt"), period), CHARGE)
                        for k in range(len(NODES))])
-    half = noise.isf(lasting_shifts(reference, quadrature(folder / "half.txt"), period), CHARGE / 2)
-    linearity = np.sqrt(np.mean((half - gammas[0]) ** 2) / np.mean(gammas[0] ** 2))
+    half = noise.isf(lasting_shifts(reference, quadrature(folder / "half.txt"), period, LINEARITY), CHARGE / 2)
+    full = gammas[0, :LINEARITY]
+    linearity = np.sqrt(np.mean((half - full) ** 2) / np.mean(full ** 2))
+    if linearity > 0.1:
+        raise MeasurementError(f"pn: halving the charge changes the ISF by {100 * linearity:.1f} %")
     phases = injection_phases(reference, period)
     spread = np.abs((np.diff(phases) % 360) - 360 / PHASES).max()
     if spread > 10:
         raise MeasurementError(f"pn: injection phases step unevenly, by up to {spread:.1f} degrees off 30")
-    if linearity > 0.1:
-        raise MeasurementError(f"pn: halving the charge changes the ISF by {100 * linearity:.1f} %")
 
     # noise sources and their shares at the eight nodes
-    sources = state["sources"]
-    transfers = read_transfers(folder, len(state["branches"]))
-    attach_shares(sources, state["branches"], transfers, setting.frequency)
+    sources, left = select_sources(sim.read_listing(folder / "listing.txt"), read_noise(folder))
+    branches = inner_branches(sources)
+    sim.check(folder / "ac.sp", ac_outputs(len(branches)))
+    attach_shares(sources, branches, read_transfers(folder, len(branches)), setting.frequency)
 
+    # estimate and its parts
     levels = estimate(gammas, sources)
     tank = estimate(gammas, sources, keep=[1] * 4 + [0] * 4)
     source_only = estimate(gammas, sources, keep=[0] * 4 + [1] * 4)
-
-    # groups of devices at 1 MHz
-    groups = {}
-    for source in sources:
-        groups.setdefault(source.group, []).append(source)
-    lines = []
-    for group, members in sorted(groups.items(), key=lambda item: -power(estimate(gammas, item[1])[1])):
-        share = 100 * power(estimate(gammas, members)[1]) / power(levels[1])
-        lines.append(f"  {group:<16s} {share:6.1f} %")
+    low_only = estimate(gammas, sources, white=False)
 
     print(f"l1m_dbc = {levels[1]:.2f}")
     print(f"l100k_dbc = {levels[0]:.2f}")
     print(f"tank_share_pct = {100 * power(tank[1]) / power(levels[1]):.1f}")
     print(f"source_share_pct = {100 * power(source_only[1]) / power(levels[1]):.1f}")
+    print(f"low_frequency_share_pct = {100 * power(low_only[1]) / power(levels[1]):.1f}")
     print(f"isf_linearity_pct = {100 * linearity:.2f}")
     print(f"isf_tank_rms = {np.sqrt(np.mean(gammas[:4] ** 2)):.4g}")
     print(f"isf_source_rms = {np.sqrt(np.mean(gammas[4:] ** 2)):.4g}")
-    print("Share of the 1 MHz estimate by block (ISF of tank and source nodes, .noise at the DC point):")
-    for line in lines:
-        print(line)
-    print(f"Noise sources used: {len(sources)}, of which {len(state['branches'])} reach the eight nodes "
-          f"through inner nodes; output noise not assigned to a source at most {100 * state['left']:.1f} %.")
-    print(f"Injection phases {phases[0]:.1f} to {phases[-1]:.1f} degrees after the rising I crossing, "
+
+    # shares by block
+    groups = {}
+    for source in sources:
+        groups.setdefault(source.group, []).append(source)
+    shares = {group: power(estimate(gammas, members)[1]) / power(levels[1]) for group, members in groups.items()}
+    print("Share of the 1 MHz estimate by block:")
+    for group in sorted(shares, key=shares.get, reverse=True):
+        print(f"  {group:<16s} {100 * shares[group]:6.1f} %")
+    print("The tank and source shares are the estimate with the ISF of the other four nodes set to zero. "
+          "They overlap, because a pair device's noise enters a tank node and a source node at once.")
+    print("Each device's noise current is its .noise output over the squared transimpedance from .ac unit-current "
+          "runs, and enters the eight nodes in the shares that give the same node voltages, so tail-mirror "
+          "noise reaches the source nodes through the mirror and needs no separate term.")
+    print(f"Noise sources used: {len(sources)}, {len(branches)} of them with their own transimpedance run. "
+          f"Output noise assigned to no source is at most {100 * left:.1f} % at any node and frequency.")
+    print(f"Injection phases run from {phases[0]:.1f} to {phases[-1]:.1f} degrees after the rising I crossing, "
           f"steps within {spread:.2f} degrees of 30.")
+
+
+def main():
+    started = time.monotonic()
+    corner = sim.Corner.from_env()
+    folder = corner.folder / "pn"
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"Phase noise at {corner.name} is an estimate. It combines Hajimiri and Lee's ISF, from charge "
+          "injected into a transient, with device noise densities from .noise at the DC operating point.")
+    setting = run(corner, folder)
+    print(f"band = {setting.band}")
+    print(f"vtune_v = {setting.vtune:.4f}")
+    print(f"f_ghz = {setting.frequency / 1e9:.5f}")
+    analyse(folder, setting)
     print(f"pn_runtime_s = {time.monotonic() - started:.0f}")
 
 

@@ -122,10 +122,11 @@ def equivalent_isf(gammas, low, harmonic):
     ... times the carrier (rows), the last row serving every higher
     harmonic. A share that lags turns the node's ISF like a delay.
 
-    The result has the mean |sum(low * mean(gammas))| and, harmonic by
-    harmonic, the power of sum(c * conj(share)) over the nodes, c being the
-    node's Fourier coefficient, so phase_noise_dbc treats the current as
-    one source. Real shares of +1 and -1 give gammas[a] - gammas[b].
+    The result has a mean of magnitude |sum(low * mean(gammas))| and,
+    harmonic by harmonic, the power of sum(c * conj(share)) over the nodes,
+    c being the node's Fourier coefficient, so phase_noise_dbc treats the
+    current as one source. Shares of +1 at node a and -1 at node b give
+    gammas[a] - gammas[b].
     """
     gammas = np.asarray(gammas, dtype=float)
     if gammas.ndim != 2 or gammas.shape[1] < 2 or not np.isfinite(gammas).all():
@@ -141,7 +142,8 @@ def equivalent_isf(gammas, low, harmonic):
 
     coefficients = np.fft.rfft(gammas, axis=1) / phases
     combined = np.empty(coefficients.shape[1], dtype=complex)
-    combined[0] = abs(np.sum(low * coefficients[:, 0]))
+    mean = np.sum(low * coefficients[:, 0])
+    combined[0] = abs(mean) * (-1 if mean.real < 0 else 1)
     for m in range(1, combined.size):
         share = harmonic[min(m, harmonic.shape[0]) - 1]
         combined[m] = np.sum(coefficients[:, m] * np.conj(share))

@@ -178,7 +178,7 @@ class Job:
 
     A step is a deck path, or a callable returning one, called when the
     step starts, so that a step can be written from the results of the
-    steps before it.
+    steps before it. expect names files that the last step must write.
     """
     steps: list
     expect: tuple = ()
@@ -235,16 +235,16 @@ _TERMINALS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
 def read_print(path):
     """Values of a file written by `print ... > file` from a one-point plot, by lower-cased name."""
     values = {}
-    for number_, line in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
+    for line_number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
         if not line.strip():
             continue
         name, equals, value = line.partition(" = ")
         if not equals:
-            raise MeasurementError(f"{path}: line {number_} is not 'name = value': {line.strip()!r}")
+            raise MeasurementError(f"{path}: line {line_number} is not 'name = value': {line.strip()!r}")
         try:
             values[name.strip().lower()] = float(value.split()[0])
         except (ValueError, IndexError):
-            raise MeasurementError(f"{path}: line {number_} has no number: {line.strip()!r}") from None
+            raise MeasurementError(f"{path}: line {line_number} has no number: {line.strip()!r}") from None
     if not values:
         raise MeasurementError(f"{path}: no values")
     return values
@@ -402,8 +402,11 @@ def find_setting(simulate, target=2.44e9, band=4, vtune=0.9, tolerance=2e6, slop
             step = direction
         new_band = min(max(band + step, 0), BANDS - 1)
         if new_band == band:
-            raise MeasurementError(f"find_setting: {target / 1e9:g} GHz is outside the tuning range "
-                                   f"(band {band}, VTUNE {vtune} V gives {f / 1e9:.4f} GHz)")
+            (near_band, near_vtune), near = min(known.items(), key=lambda item: abs(item[1] - target))
+            raise MeasurementError(
+                f"find_setting: {target / 1e9:g} GHz is outside the tuning range; the nearest run, band "
+                f"{near_band} at VTUNE {near_vtune} V, gives {near / 1e9:.4f} GHz, and band {band} at "
+                f"VTUNE {vtune} V gives {f / 1e9:.4f} GHz")
         moved = f * (1 - BAND_STEP) ** (new_band - band)
         guess = clip(vtune + (target - moved) / k)
         band = new_band
