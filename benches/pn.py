@@ -116,8 +116,11 @@ def lasting_shifts(reference, perturbed, period, count=PHASES):
         if abs(noise.phase_shift(before, pert, period)) > 1e-6:
             raise MeasurementError("pn: perturbed and reference runs differ before the first injection")
         channel = []
+        # A delayed run can lose its last crossing past the end of the data,
+        # so every window stops a period short of the perturbed run's end.
+        end = pert[-1] - period
         for j in range(count):
-            window = ref[(ref > starts[j] + period) & (ref < starts[j + 1] - period / 4)]
+            window = ref[(ref > starts[j] + period) & (ref < min(starts[j + 1] - period / 4, end))]
             channel.append(noise.phase_shift(window, pert, period))
         levels.append(channel)
     levels = np.mean(levels, axis=0)

@@ -37,7 +37,9 @@ or run that covers it in this project.
      - blocks startup or iq_phase
      - CDEG sized for x of about 2.5.
      - ``startup`` at every corner and over 20 mismatch samples.
-       ``benches/blocks/pair.sp`` prints x and the effective coupling.
+       ``benches/blocks/pair.sp`` prints the effective gm*Rp and coupling,
+       1.96 and 0.35 at tt. The loop gain is under the plan's 4.5, but
+       start-up takes at most 24 ns (ss_hot).
    * - DR3
      - A 2.28 to 2.62 GHz span misses 2.36 GHz at ff_cold and 2.52 GHz at
        ss_hot once the MIM spread is counted.
@@ -86,3 +88,47 @@ or run that covers it in this project.
        up to 7.5 mA.
      - ``pn`` at every corner. ``benches/blocks/tail.sp`` prints the tail's
        noise.
+
+2. Second review of the plan
+----------------------------
+
+A second reading of the plan found the cases below. Each was run on the
+schematic where a short run could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The drawn core is held only to power, so 8 fF more on one tank (3.1
+       degrees of phase error by (Q/m) times the frequency offset) or a wrong
+       parasitic estimate would ship unseen.
+     - iq_phase, tune rows
+     - Once drawn, the whole circuit runs ``osc``, ``tune``, ``startup``,
+       ``push``, ``pn`` and ``stress`` with the extracted core at every corner
+       against the same limits.
+     - Not built yet. The rule stands in the pending list under the drawn
+       core.
+   * - R2
+     - A DC supply sweep misses the 16 MHz ripple that reaches the varactor
+       gates through the coupling MIMs.
+     - pushing, ripple spur
+     - Varactor gate resistors cut from 5 to 1 kOhm, which moves the gate's
+       corner from about 7 to about 34 MHz.
+     - ``ripple`` holds the project's own row ``ripple_push`` (20 MHz/V) at
+       every corner. At tt it read 21.7 MHz/V before the fix and 15.2 after
+       it (failure 14).
+   * - R3
+     - The phase-noise estimate injects charge only at the tanks, so noise
+       entering at S1 to S4 (tail, followers) is lost and the figure reads
+       about 2 dB too good.
+     - phase_noise
+     - ``pn`` injects at the four source nodes as well, and weights each
+       device's noise by the sensitivities of its own terminals.
+     - ``pn`` at every corner. At tt the source nodes carry 41 % of the 1 MHz
+       figure, and leaving them out reads 1.4 dB too good.

@@ -344,73 +344,75 @@ class Setting:
     rounds: int
 
 
-def find_setting(simulate, target=2.44e9, band=4, vtune=0.9, tolerance=2e6, slope=-0.02, rounds=6):
+def find_setting(simulate, target=2.44e9, band=4, vtune=0.9, tolerance=2e6, rounds=12):
     """Band and VTUNE that give the target frequency within tolerance.
 
-    simulate takes a list of at most two (band, vtune) points, which can
-    run at once, and returns their frequencies in Hz. A higher band code
-    lowers f by about BAND_STEP, and f falls as VTUNE rises. slope is the
-    first guess of df/dVTUNE as a fraction of f per volt. The search makes
-    at most `rounds` calls of simulate.
+    simulate takes a list of at most two (band, vtune) points, which can run at once, and returns
+    their frequencies in Hz. A higher band code lowers f, and f falls as VTUNE rises, but the
+    varactor is nearly flat near both ends of VTUNE at some corners, so no slope is assumed. The
+    band is found from the two ends of its VTUNE range, and VTUNE then by trisecting the bracket.
+    The search makes at most `rounds` calls of simulate.
     """
     low, high = VTUNE_RANGE
     if not low <= vtune <= high:
         raise ValueError(f"vtune {vtune} outside {VTUNE_RANGE}")
     band_bits(band)
     known = {}
+    calls = 0
 
-    def clip(value):
-        return round(min(max(value, low), high), 4)
-
-    def slope_at(band, centre):
-        # secant through the two points of this band nearest the target
-        points = sorted((abs(f - target), v, f) for (b, v), f in known.items() if b == band)
-        if len(points) >= 2:
-            (_, v0, f0), (_, v1, f1) = points[:2]
-            if v1 != v0 and (f1 - f0) / (v1 - v0) < 0:
-                return (f1 - f0) / (v1 - v0)
-        return slope * centre
-
-    points = [(band, clip(vtune)), (band, clip(vtune - 0.3 if vtune - 0.3 >= low else vtune + 0.3))]
-    for count in range(1, rounds + 1):
-        points = list(dict.fromkeys(point for point in points if point not in known))
+    def measure_points(points):
+        nonlocal calls
+        points = [point for point in dict.fromkeys(points) if point not in known]
         if not points:
-            break
+            return
+        if calls == rounds:
+            raise MeasurementError(f"find_setting: no setting within {tolerance / 1e6:g} MHz of "
+                                   f"{target / 1e9:g} GHz after {rounds} rounds of runs")
+        calls += 1
         for point, frequency in zip(points, simulate(points)):
             if not (math.isfinite(frequency) and frequency > 0):
                 raise MeasurementError(f"find_setting: frequency {frequency!r} at band {point[0]}, VTUNE {point[1]} V")
             known[point] = frequency
 
-        (best_band, vtune), f = min(known.items(), key=lambda item: abs(item[1] - target))
-        if abs(f - target) <= tolerance:
-            return Setting(best_band, vtune, f, count)
-        (band, vtune), f = min(((point, f) for point, f in known.items() if point[0] == band),
-                               key=lambda item: abs(item[1] - target))
+    def close(points):
+        found = [(abs(known[point] - target), point) for point in points if abs(known[point] - target) <= tolerance]
+        if found:
+            (band, vtune) = min(found)[1]
+            return Setting(band, vtune, known[(band, vtune)], calls)
+        return None
 
-        k = slope_at(band, f)
-        wanted = vtune + (target - f) / k
-        if low <= wanted <= high:
-            # secant step, and a second point just beyond it
-            side = 0.02 if wanted < (low + high) / 2 else -0.02
-            points = [(band, clip(wanted)), (band, clip(wanted + side))]
-            continue
+    # band whose VTUNE range holds the target
+    tried = set()
+    while True:
+        ends = [(band, low), (band, high)]
+        measure_points(ends)
+        setting = close(ends)
+        if setting:
+            return setting
+        top, bottom = known[ends[0]], known[ends[1]]
+        tried.add(band)
+        if min(top, bottom) <= target <= max(top, bottom):
+            break
+        step = 1 if target < min(top, bottom) else -1
+        if not 0 <= band + step < BANDS or band + step in tried:
+            raise MeasurementError(f"find_setting: {target / 1e9:g} GHz is outside the tuning range "
+                                   f"(band {band} spans {min(top, bottom) / 1e9:.4f} to {max(top, bottom) / 1e9:.4f} GHz)")
+        band += step
 
-        # VTUNE cannot reach the target: move the band
-        step = int(round(math.log(f / target) / math.log(1 + BAND_STEP)))
-        direction = 1 if wanted > high else -1
-        if step * direction <= 0:
-            step = direction
-        new_band = min(max(band + step, 0), BANDS - 1)
-        if new_band == band:
-            (near_band, near_vtune), near = min(known.items(), key=lambda item: abs(item[1] - target))
-            raise MeasurementError(
-                f"find_setting: {target / 1e9:g} GHz is outside the tuning range; the nearest run, band "
-                f"{near_band} at VTUNE {near_vtune} V, gives {near / 1e9:.4f} GHz, and band {band} at "
-                f"VTUNE {vtune} V gives {f / 1e9:.4f} GHz")
-        moved = f * (1 - BAND_STEP) ** (new_band - band)
-        guess = clip(vtune + (target - moved) / k)
-        band = new_band
-        points = [(band, guess), (band, clip(guess + (0.15 if guess < (low + high) / 2 else -0.15)))]
-
-    raise MeasurementError(f"find_setting: no setting within {tolerance / 1e6:g} MHz of {target / 1e9:g} GHz "
-                           f"after {rounds} rounds of runs")
+    # trisect VTUNE, keeping the part whose ends straddle the target
+    left, right = low, high
+    while True:
+        inner = [round(left + (right - left) * share, 4) for share in (1 / 3, 2 / 3)]
+        points = [(band, value) for value in inner]
+        measure_points(points)
+        setting = close(points)
+        if setting:
+            return setting
+        edges = [left] + inner + [right]
+        for first, second in zip(edges, edges[1:]):
+            f_first, f_second = known[(band, first)], known[(band, second)]
+            if min(f_first, f_second) <= target <= max(f_first, f_second):
+                left, right = first, second
+                break
+        else:
+            raise MeasurementError(f"find_setting: band {band} lost the target between VTUNE {left} and {right} V")

@@ -28,11 +28,11 @@ xband_q QPT QNT B0 B1 B2 VBS VDD VSS nesqo_band
 * fixed tank capacitance
 * Across the tank, never to VSS, because a tank node reaches 2.61 V at
 * ff_cold. Each pair is drawn anti-parallel so both sides see the same
-* bottom-plate parasitic. 2 x 0.11 pF across is 0.44 pF per side.
-xcfix_i1 IPT INT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
-xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
-xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
-xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
+* bottom-plate parasitic. 2 x 0.125 pF across is 0.5 pF per side.
+xcfix_i1 IPT INT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
+xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
+xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
+xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
 
 * estimated wire loads
 * Schematic view only. The follower gates cross between the cores, so

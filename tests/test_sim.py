@@ -184,7 +184,20 @@ def test_find_setting_reaches_target(target, start):
     assert abs(setting.frequency - target) <= 2e6
     assert setting.frequency == tank(setting.band, setting.vtune)
     assert 0.2 <= setting.vtune <= 1.6
-    assert setting.rounds == len(calls) <= 6
+    assert setting.rounds == len(calls) <= 12
+
+
+def flat_tank(band, vtune):
+    """A varactor that is flat below 0.35 V and above 1.35 V, as at ff_cold."""
+    held = min(max(vtune, 0.35), 1.35)
+    return 2.58e9 * (1 - 0.021) ** band * (1 - 0.03 * (held - 0.35))
+
+
+@pytest.mark.parametrize("target", [2.44e9, 2.47e9])
+def test_find_setting_with_flat_ends(target):
+    setting = sim.find_setting(lambda points: [flat_tank(b, v) for b, v in points], target=target)
+    assert abs(setting.frequency - target) <= 2e6
+    assert 0.35 < setting.vtune < 1.35
 
 
 def test_find_setting_out_of_range():
