@@ -128,3 +128,31 @@ resistors put the gate's corner near 7 MHz, so the ripple crossed both coupling
 MIMs. The gate resistors are now 1 kOhm, which moves that corner near 34 MHz
 and gives 15.2 MHz/V and -44.4 dBc. The varactor's Q at VTUNE 0.2 V falls from
 73 to 48.
+
+15. Tuning span centred too high for the corner spread
+------------------------------------------------------
+
+The first full sign-off run covered 2.303 to 2.727 GHz at tt, and ff_cold
+reached down only to 2.426 GHz against the 2.36 GHz limit, because the span sat
+about 65 MHz above the planned 2.24 to 2.66 GHz and the MIMs run 12 % low at
+that corner. The band bank's unit MIM was raised from 7.84 to 8.55 um, with its
+switch from 96 to 114 um to keep the closed Q, which lowers mainly the bottom of
+the span. The fixed tank MIMs were first raised to 8.15 um, which left ss_hot at
+2.515 GHz against the 2.52 GHz limit, and are now 7.9 um (0.5 pF per side).
+
+16. Phase-noise runs lost their last window at the cold corners
+---------------------------------------------------------------
+
+At ss_cold and ff_cold the ``pn`` bench stopped with "perturbed run does not
+cover the late reference crossings". A run whose injections delay it can lose
+its last crossing past the end of the data, and the last reference window then
+has no partner. Every window now stops one period before the perturbed run's
+last crossing.
+
+17. Band and VTUNE search stalled on a flat varactor
+----------------------------------------------------
+
+The search for the 2.44 GHz setting used secant steps in VTUNE, and at ff_cold
+it failed on the flat top and bottom of the varactor's C-V curve, where the
+slope is close to zero. It now finds the band from the two ends of its VTUNE
+range and then trisects VTUNE, which needs no slope.

@@ -61,7 +61,46 @@ The IP has the pins below.
 
 ## 4. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/nesqo.toml` of the schematic (leaf
+cells from xschem, estimated wire loads, no layout), at the four corners of the limits
+file. Phase noise is an estimate, from the impulse sensitivity function and `.noise`
+densities at the DC operating point. Rows marked open are on the pending list.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|--------|-------|----|--------|---------|---------|--------|
+| LO swing lo_vpp (V) | at least 0.6 | 1.229 | 1.163 | 1.313 | 1.173 | met |
+| Supply power (mW) | at most 20, tt | 15.45 | | | | met |
+| Lowest frequency (GHz) | at most 2.36 | 2.215 | 2.149 | 2.116 | 2.333 | met |
+| Highest frequency (GHz) | at least 2.52 | 2.651 | 2.537 | 2.541 | 2.769 | met |
+| Smallest band overlap (MHz) | at least 0 | 34.4 | 39.6 | 49.3 | 27.2 | met |
+| Start-up, EN to 90 % (ns) | at most 100 | 15.5 | 28.5 | 20.1 | 10.6 | met |
+| Q lead at 100 ns (degrees) | 87.5 to 92.5 | 90.00 | 90.00 | 90.00 | 90.01 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -119.6 | -117.4 | -116.5 | -116.9 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -97.8 | -90.4 | -83.9 | -85.5 | open at ss_cold |
+| Supply pushing (MHz/V) | at most 20 | 21.0 | 8.9 | 18.6 | 20.9 | open |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 14.8 | 57.3 | 33.8 | 12.4 | open |
+| Largest terminal-pair voltage (V) | at most 1.95 | 1.836 | 1.750 | 1.760 | 1.922 | met |
+
+The mismatch rows ran 20 fixed-seed samples at tt. The quadrature error stayed within
+0.02 to 1.92 degrees (limit 2.5), Q led I by 88.08 to 91.11 degrees at 100 ns, and
+start-up took 12.8 to 15.1 ns. The 2.44 GHz setting found by `push` and `pn` is band 3 at
+VTUNE 0.580 V at tt, band 1 at 0.477 V at ss_hot, band 1 at 0.719 V at ss_cold and band 5
+at 0.805 V at ff_cold. The real-number model, the control logic and its flow are not
+built yet, so their rows are open.
+
+One corner of each bench took the times below on one core of this machine (tt, schematic).
+
+| Bench | Runs | Time |
+|-------|------|------|
+| osc | one 80 ns transient | 22 s |
+| tune | 64 transients of 35 ns | 10 min |
+| startup | one 200 ns transient, and 20 more for mismatch | 1 min each |
+| push | band and VTUNE search, then five 123 ns transients | 5 min |
+| pn | search, 9 injection runs, 24 noise and AC runs, two at a time | 4 min |
+| stress | six 120 ns transients | 3.3 min |
+| ripple | one 160 ns transient | 45 s |
+
+A whole `signoff run` took 28 minutes on 8 cores.
 
 ## 5. Use
 
