@@ -420,9 +420,9 @@ C {devices/lab_pin.sym} 1700 1080 0 1 {name=l188 sig_type=std_logic lab=VDD}
 T {cascode bias leg} 1620 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1080 0 0 {name=RM W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1050 0 1 {name=l189 sig_type=std_logic lab=VBM}
-C {devices/lab_pin.sym} 2100 1110 0 1 {name=l190 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 2100 1110 0 1 {name=l190 sig_type=std_logic lab=VBD}
 C {devices/lab_pin.sym} 2080 1080 0 0 {name=l191 sig_type=std_logic lab=VSS}
-T {VBM about 0.2 V over VBS} 2040 1140 0 0 0.15 0.15 {}
+T {VBM about 0.2 V over VBD} 2040 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MS
 W=4.5
 L=4
@@ -437,14 +437,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1410 0 1 {name=l192 sig_type=std_logic lab=VBS}
-C {devices/lab_pin.sym} -20 1440 0 0 {name=l193 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l192 sig_type=std_logic lab=VBD}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l193 sig_type=std_logic lab=VBD}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l194 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l195 sig_type=std_logic lab=VSS}
 T {near its zero-tempco current} -60 1500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1440 0 0 {name=CBS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1410 0 1 {name=l196 sig_type=std_logic lab=VBS}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l197 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1440 0 0 {name=CBM model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1410 0 1 {name=l198 sig_type=std_logic lab=VBM}
 C {devices/lab_pin.sym} 840 1470 0 1 {name=l199 sig_type=std_logic lab=VSS}
@@ -555,3 +555,43 @@ C {devices/lab_pin.sym} 1660 1800 0 0 {name=l224 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 1830 0 1 {name=l225 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 1800 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {copies the buffer enable switch} 1620 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MPV
+W=32
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 2190 0 1 {name=l228 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} -20 2160 0 0 {name=l229 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 20 2160 0 1 {name=l230 sig_type=std_logic lab=VDD}
+T {VBS one Vsg below VDD, so a closed band switch} -60 2220 0 0 0.15 0.15 {}
+T {keeps its overdrive at any supply} -60 2250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2160 0 0 {name=MNV
+W=1.6
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 2130 0 1 {name=l231 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 440 2190 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 2160 0 0 {name=l233 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 440 2160 0 1 {name=l234 sig_type=std_logic lab=VSS}
+T {about 10 uA, always on} 360 2220 0 0 0.15 0.15 {}
+T {CBS returns to VDD, so VBS also follows supply ripple} 360 1530 0 0 0.15 0.15 {}
