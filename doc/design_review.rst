@@ -39,7 +39,7 @@ or run that covers it in this project.
      - ``startup`` at every corner and over 20 mismatch samples.
        ``benches/blocks/pair.sp`` prints the effective gm*Rp and coupling,
        1.96 and 0.35 at tt. The loop gain is under the plan's 4.5, but
-       start-up takes at most 24 ns (ss_hot).
+       start-up takes at most 27.8 ns (ss_hot).
    * - DR3
      - A 2.28 to 2.62 GHz span misses 2.36 GHz at ff_cold and 2.52 GHz at
        ss_hot once the MIM spread is counted.
@@ -121,8 +121,9 @@ schematic where a short run could show it.
      - Varactor gate resistors cut from 5 to 1 kOhm, which moves the gate's
        corner from about 7 to about 34 MHz.
      - ``ripple`` holds the project's own row ``ripple_push`` (20 MHz/V) at
-       every corner. At tt it read 21.7 MHz/V before the fix and 15.2 after
-       it (failure 14).
+       every corner. At tt it read 21.7 MHz/V before the fix, 15.2 after it
+       (failure 14) and 7.6 once VBS followed VDD. ss_hot and ss_cold still
+       read 21.6 and 20.6 and are listed.
    * - R3
      - The phase-noise estimate injects charge only at the tanks, so noise
        entering at S1 to S4 (tail, followers) is lost and the figure reads
@@ -132,3 +133,42 @@ schematic where a short run could show it.
        device's noise by the sensitivities of its own terminals.
      - ``pn`` at every corner. At tt the source nodes carry 41 % of the 1 MHz
        figure, and leaving them out reads 1.4 dB too good.
+
+3. Changes to the plan
+----------------------
+
+The plan refers every bias that reaches a tank to ground. For the band switches
+this made pushing worse (failure 18), because their gate drivers run from VDD.
+VBS is now one PMOS source-gate voltage below VDD. The cases below were worked
+for the change, and each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Tag
+     - Case
+     - Severity
+     - Outcome
+     - Test or run
+   * - C1
+     - A closed switch's MIM sees VDD + A - VBS. With VBS = VDD - Vsg this
+       is A + Vsg, about 0.72 + 1.07 = 1.79 V at ff_cold, against 1.81 V
+       with the fixed 0.8 V.
+     - stress
+     - Within 1.95 V, and the same at every supply.
+     - ``stress`` at bands 0, 4 and 7 at every corner.
+   * - C2
+     - VBS now spreads with the PMOS threshold, 0.62 V at ss_cold to 0.82 V at
+       ss_hot at 1.71 V, where DR4 asked for low spread.
+     - band Q, stress
+     - An open switch has its body and both terminals at VBS, so its
+       capacitance and loss do not depend on VBS (within 0.01 fF). A closed
+       switch's overdrive is Vsg less the threshold, the same at every
+       supply.
+     - ``tune`` and ``push`` at every corner.
+   * - C3
+     - VBS follows supply ripple through its decoupling MIM to VDD.
+     - ripple
+     - The closed switches keep their overdrive at 16 MHz too.
+     - ``ripple`` at every corner.

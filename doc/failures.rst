@@ -156,3 +156,20 @@ The search for the 2.44 GHz setting used secant steps in VTUNE, and at ff_cold
 it failed on the flat top and bottom of the varactor's C-V curve, where the
 slope is close to zero. It now finds the band from the two ends of its VTUNE
 range and then trisects VTUNE, which needs no slope.
+
+18. Band switch drive followed VDD
+----------------------------------
+
+Pushing read 21.0 MHz/V at tt and 20.9 MHz/V at ff_cold (``push``), steepest at
+the low end of the supply. A closed band switch had its gate driven to VDD but
+its source and body at the ground-referred VBS, so its overdrive rose from 0.91
+to 1.09 V between 1.71 and 1.89 V at tt. Its on-resistance, and with it the
+tank's loss, followed the supply, and the QVCO's frequency follows the tank loss.
+The bank's capacitance moved by only 0.26 fF over the same range. Holding the
+band drivers at 1.8 V alone took pushing at tt to 0.04 MHz/V, while holding the
+buffers or the tail cell did nothing. VBS is now one PMOS source-gate voltage
+below VDD (``nesqo_tail``, MPV and MNV, with its decoupling MIM returned to
+VDD), so a closed switch keeps its overdrive at any supply. Pushing at tt fell
+from 8.9 to 0.3 MHz/V, and from 19.2 to 0.2 MHz/V at ss_cold (five-supply runs
+on copies of the cells). The whole-circuit ``push`` bench then gave 0.13 to
+0.51 MHz/V over the four corners.

@@ -12,6 +12,13 @@ one switching transistor's source node, with its drain at VDD, so its flicker no
 flows through a tank. The I core is driven by +Q and the Q core by -I, and the lag of
 each follower into its capacitive source node selects Q leading I by +90 degrees.
 
+The oscillator sits beside the chip's baseband logic, so supply pushing sets most sizes.
+The varactor gates, the coupling midpoints (VBM) and the buffer inputs are biased from
+ground, so that a supply step never reaches a tank through them. The band switches' bias
+VBS is the exception. It sits one PMOS source-gate voltage below VDD, because the switch
+gates are driven from VDD, and a closed switch then keeps its on-resistance at any
+supply. The tail is a cascoded mirror, so the swing stays set by current down to 1.71 V.
+
 ## 1. Block diagram
 
 The figure shows one tank side per inductor half and the follower wiring.
@@ -39,7 +46,7 @@ above them are hand-written SPICE in `spice/`.
 | `nesqo_follower` | xschem | one nfet_01v8 (W 20 um), drain at VDD, body at source |
 | `nesqo_var` | xschem | inversion-mode pfet_01v8 varactors (S = D = B = VTUNE), gates at VSS through poly, two series MIMs with the midpoint at VBM |
 | `nesqo_band` | xschem | three binary MIM bits, differential nfet_01v8 switches with body at VBS, gate drivers on VDD |
-| `nesqo_tail` | xschem | cascoded 1:15 mirror into T1 to T4, RC filter on the mirror gate, EN gating, always-on VBS, VBM and buffer bias legs |
+| `nesqo_tail` | xschem | cascoded 1:15 mirror into T1 to T4, RC filter on the mirror gate, EN gating, always-on VBM and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
 | `nesqo_buf` | xschem | CML pair, MIM-coupled inputs biased from VBM, poly loads, 1.2 mA tail gated by EN |
 | `nesqo_core` | SPICE | both pairs, four followers, tail, varactors, band banks, fixed tank MIMs, estimated wire loads |
 | `nesqo` | SPICE | the IP: core, four inductor halves and two buffers |
@@ -68,25 +75,28 @@ densities at the DC operating point. Rows marked open are on the pending list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |--------|-------|----|--------|---------|---------|--------|
-| LO swing lo_vpp (V) | at least 0.6 | 1.229 | 1.163 | 1.313 | 1.173 | met |
-| Supply power (mW) | at most 20, tt | 15.45 | | | | met |
-| Lowest frequency (GHz) | at most 2.36 | 2.215 | 2.149 | 2.116 | 2.333 | met |
+| LO swing lo_vpp (V) | at least 0.6 | 1.228 | 1.159 | 1.339 | 1.173 | met |
+| Supply power (mW) | at most 20, tt | 15.46 | | | | met |
+| Lowest frequency (GHz) | at most 2.36 | 2.215 | 2.150 | 2.093 | 2.334 | met |
 | Highest frequency (GHz) | at least 2.52 | 2.651 | 2.537 | 2.541 | 2.769 | met |
-| Smallest band overlap (MHz) | at least 0 | 34.4 | 39.6 | 49.3 | 27.2 | met |
-| Start-up, EN to 90 % (ns) | at most 100 | 15.5 | 28.5 | 20.1 | 10.6 | met |
-| Q lead at 100 ns (degrees) | 87.5 to 92.5 | 90.00 | 90.00 | 90.00 | 90.01 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -119.6 | -117.4 | -116.5 | -116.9 | met |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -97.8 | -90.4 | -83.9 | -85.5 | open at ss_cold |
-| Supply pushing (MHz/V) | at most 20 | 21.0 | 8.9 | 18.6 | 20.9 | open |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 14.8 | 57.3 | 33.8 | 12.4 | open |
+| Smallest band overlap (MHz) | at least 0 | 34.5 | 39.9 | 51.2 | 27.2 | met |
+| Start-up, EN to 90 % (ns) | at most 100 | 15.1 | 27.8 | 18.9 | 10.3 | met |
+| Q lead at 100 ns (degrees) | 87.5 to 92.5 | 90.00 | 90.00 | 90.00 | 90.00 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -119.6 | -117.3 | -116.1 | -116.9 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -98.5 | -89.9 | -83.4 | -85.5 | missed at ss_cold |
+| Supply pushing (MHz/V) | at most 20 | 0.37 | 0.51 | 0.13 | 0.15 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 7.6 | 21.6 | 20.6 | 7.4 | open |
 | Largest terminal-pair voltage (V) | at most 1.95 | 1.836 | 1.750 | 1.760 | 1.922 | met |
 
 The mismatch rows ran 20 fixed-seed samples at tt. The quadrature error stayed within
-0.02 to 1.92 degrees (limit 2.5), Q led I by 88.08 to 91.11 degrees at 100 ns, and
-start-up took 12.8 to 15.1 ns. The 2.44 GHz setting found by `push` and `pn` is band 3 at
+0.02 to 1.12 degrees (limit 2.5), Q led I by 88.88 to 90.98 degrees at 100 ns, and
+start-up took 12.8 to 14.9 ns. The 2.44 GHz setting found by `push` and `pn` is band 3 at
 VTUNE 0.580 V at tt, band 1 at 0.477 V at ss_hot, band 1 at 0.719 V at ss_cold and band 5
-at 0.805 V at ff_cold. The real-number model, the control logic and its flow are not
-built yet, so their rows are open.
+at 0.805 V at ff_cold. The ripple bench gives a first sideband of -50.4 dBc at tt and
+-41.3 dBc at ss_hot from the transistors, while the specification's ripple row judges
+the model, which is not built yet. `tune` prints `monotonic = 0` at ss_cold, where the
+varactor folds back near VTUNE 0.2 V. The real-number model, the control logic and its
+flow are not built yet, so their rows are open.
 
 One corner of each bench took the times below on one core of this machine (tt, schematic).
 
@@ -100,7 +110,7 @@ One corner of each bench took the times below on one core of this machine (tt, s
 | stress | six 120 ns transients | 3.3 min |
 | ripple | one 160 ns transient | 45 s |
 
-A whole `signoff run` took 28 minutes on 8 cores.
+A whole `signoff run` took 20 minutes on 8 cores.
 
 ## 5. Use
 
