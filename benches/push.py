@@ -2,8 +2,6 @@
 # push.py  supply pushing at the 2.44 GHz setting
 # ----------------------------------------------------------------------
 import os
-import sys
-
 import numpy as np
 
 from nesqo import measure, sim, wave
@@ -49,4 +47,3 @@ for index, vdd in enumerate(supplies):
 print(f"band = {setting.band}")
 print(f"vtune_v = {setting.vtune:.4f}")
 print(f"mhz_per_v = {measure.pushing_mhz_per_v(supplies, frequencies):.3f}")
-sys.exit(0)

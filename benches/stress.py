@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------
 # stress.py  largest terminal-pair voltage of every IP device
 # ----------------------------------------------------------------------
-import sys
-
 from nesqo import netlist, sim, wave
 
 TOP = "xdut vdd 0 iref en b0 b1 b2 vtune ip in qp qn nesqo"
@@ -50,4 +48,3 @@ for band in BANDS:
 vmax, device, (first, second) = worst
 print(f"worst device: {device}, terminals {first} and {second}")
 print(f"vmax_v = {vmax:.4f}")
-sys.exit(0)
