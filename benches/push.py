@@ -2,6 +2,7 @@
 # push.py  supply pushing at the 2.44 GHz setting
 # ----------------------------------------------------------------------
 import os
+
 import numpy as np
 
 from nesqo import measure, sim, wave
