@@ -110,7 +110,7 @@ One corner of each bench took the times below on one core of this machine (tt, s
 | stress | six 120 ns transients | 3.3 min |
 | ripple | one 160 ns transient | 45 s |
 
-A whole `signoff run` took 20 minutes on 8 cores.
+A whole `signoff run` took 20 to 30 minutes on 8 cores, about 230 CPU-minutes in all.
 
 ## 5. Use
 
