@@ -9,7 +9,10 @@ CONFIG    := signoff/nesqo.toml
 PYTHON    ?= python3
 CORNER    ?= tt
 
-.PHONY: all netlist osc tune startup push pn stress ripple blocks test check clean
+# bench scripts import the measurement package from this tree
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+.PHONY: all pydeps netlist osc tune startup push pn stress ripple blocks test check clean
 
 all: netlist
 
@@ -27,9 +30,16 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q "^.subckt $* " $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
 
 #-----------------------------------------------------------------------
+# Python packages of the bench scripts
+#-----------------------------------------------------------------------
+pydeps:
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || { \
+	  echo "$(PYTHON) lacks numpy: pip install numpy pytest (or run .ci/run)"; exit 1; }
+
+#-----------------------------------------------------------------------
 # One bench at one corner
 #-----------------------------------------------------------------------
-osc tune startup push pn stress ripple: netlist
+osc tune startup push pn stress ripple: pydeps netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # block benches at tt, each in its own run folder two levels down
@@ -46,7 +56,8 @@ blocks: netlist
 #-----------------------------------------------------------------------
 # Tests and sign-off
 #-----------------------------------------------------------------------
-test:
+test: pydeps
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || { echo "$(PYTHON) lacks pytest: pip install pytest"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
 check: netlist test

@@ -88,11 +88,11 @@ C {devices/lab_pin.sym} 180 90 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 60 0 0 {name=l23 sig_type=std_logic lab=NB0}
 C {devices/lab_pin.sym} 180 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=CP1 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -180 0 1 {name=l25 sig_type=std_logic lab=XP1}
-C {devices/lab_pin.sym} 400 -120 0 1 {name=l26 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 400 -180 0 1 {name=l25 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 400 -120 0 1 {name=l26 sig_type=std_logic lab=XP1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -150 0 0 {name=CN1 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -180 0 1 {name=l27 sig_type=std_logic lab=XN1}
-C {devices/lab_pin.sym} 520 -120 0 1 {name=l28 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 520 -180 0 1 {name=l27 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 520 -120 0 1 {name=l28 sig_type=std_logic lab=XN1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS1
 W=114
 L=0.15
@@ -192,11 +192,11 @@ C {devices/lab_pin.sym} 180 540 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 510 0 0 {name=l53 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} 180 510 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CP2 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 270 0 1 {name=l55 sig_type=std_logic lab=XP2}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l56 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 400 270 0 1 {name=l55 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 400 330 0 1 {name=l56 sig_type=std_logic lab=XP2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 300 0 0 {name=CN2 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 270 0 1 {name=l57 sig_type=std_logic lab=XN2}
-C {devices/lab_pin.sym} 520 330 0 1 {name=l58 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 520 270 0 1 {name=l57 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 520 330 0 1 {name=l58 sig_type=std_logic lab=XN2}
 C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=MS2
 W=114
 L=0.15
@@ -224,11 +224,11 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l66 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l67 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 300 0 0 {name=CP3 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 270 0 1 {name=l69 sig_type=std_logic lab=XP3}
-C {devices/lab_pin.sym} 760 330 0 1 {name=l70 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 760 270 0 1 {name=l69 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 760 330 0 1 {name=l70 sig_type=std_logic lab=XP3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 300 0 0 {name=CN3 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 270 0 1 {name=l71 sig_type=std_logic lab=XN3}
-C {devices/lab_pin.sym} 880 330 0 1 {name=l72 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 880 270 0 1 {name=l71 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 880 330 0 1 {name=l72 sig_type=std_logic lab=XN3}
 C {sky130_fd_pr/nfet_01v8.sym} 760 450 0 0 {name=MS3
 W=114
 L=0.15
@@ -328,11 +328,11 @@ C {devices/lab_pin.sym} 180 990 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 960 0 0 {name=l97 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} 180 960 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 750 0 0 {name=CP4 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 720 0 1 {name=l99 sig_type=std_logic lab=XP4}
-C {devices/lab_pin.sym} 400 780 0 1 {name=l100 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 400 720 0 1 {name=l99 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 400 780 0 1 {name=l100 sig_type=std_logic lab=XP4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 750 0 0 {name=CN4 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 720 0 1 {name=l101 sig_type=std_logic lab=XN4}
-C {devices/lab_pin.sym} 520 780 0 1 {name=l102 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 520 720 0 1 {name=l101 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 520 780 0 1 {name=l102 sig_type=std_logic lab=XN4}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS4
 W=114
 L=0.15
@@ -360,11 +360,11 @@ C {devices/lab_pin.sym} 520 1020 0 1 {name=l110 sig_type=std_logic lab=XN4}
 C {devices/lab_pin.sym} 520 1080 0 1 {name=l111 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 1050 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 750 0 0 {name=CP5 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 720 0 1 {name=l113 sig_type=std_logic lab=XP5}
-C {devices/lab_pin.sym} 760 780 0 1 {name=l114 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 760 720 0 1 {name=l113 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 760 780 0 1 {name=l114 sig_type=std_logic lab=XP5}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 750 0 0 {name=CN5 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 880 720 0 1 {name=l115 sig_type=std_logic lab=XN5}
-C {devices/lab_pin.sym} 880 780 0 1 {name=l116 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 880 720 0 1 {name=l115 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 880 780 0 1 {name=l116 sig_type=std_logic lab=XN5}
 C {sky130_fd_pr/nfet_01v8.sym} 760 900 0 0 {name=MS5
 W=114
 L=0.15
@@ -392,11 +392,11 @@ C {devices/lab_pin.sym} 880 1020 0 1 {name=l124 sig_type=std_logic lab=XN5}
 C {devices/lab_pin.sym} 880 1080 0 1 {name=l125 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 860 1050 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 750 0 0 {name=CP6 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 720 0 1 {name=l127 sig_type=std_logic lab=XP6}
-C {devices/lab_pin.sym} 1120 780 0 1 {name=l128 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1120 720 0 1 {name=l127 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1120 780 0 1 {name=l128 sig_type=std_logic lab=XP6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CN6 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 720 0 1 {name=l129 sig_type=std_logic lab=XN6}
-C {devices/lab_pin.sym} 1240 780 0 1 {name=l130 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1240 720 0 1 {name=l129 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1240 780 0 1 {name=l130 sig_type=std_logic lab=XN6}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 900 0 0 {name=MS6
 W=114
 L=0.15
@@ -424,11 +424,11 @@ C {devices/lab_pin.sym} 1240 1020 0 1 {name=l138 sig_type=std_logic lab=XN6}
 C {devices/lab_pin.sym} 1240 1080 0 1 {name=l139 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1220 1050 0 0 {name=l140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 750 0 0 {name=CP7 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 720 0 1 {name=l141 sig_type=std_logic lab=XP7}
-C {devices/lab_pin.sym} 1480 780 0 1 {name=l142 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1480 720 0 1 {name=l141 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1480 780 0 1 {name=l142 sig_type=std_logic lab=XP7}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 750 0 0 {name=CN7 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 720 0 1 {name=l143 sig_type=std_logic lab=XN7}
-C {devices/lab_pin.sym} 1600 780 0 1 {name=l144 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1600 720 0 1 {name=l143 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1600 780 0 1 {name=l144 sig_type=std_logic lab=XN7}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 900 0 0 {name=MS7
 W=114
 L=0.15
@@ -456,7 +456,7 @@ C {devices/lab_pin.sym} 1600 1020 0 1 {name=l152 sig_type=std_logic lab=XN7}
 C {devices/lab_pin.sym} 1600 1080 0 1 {name=l153 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1580 1050 0 0 {name=l154 sig_type=std_logic lab=VSS}
 T {CP, CN 8.55 x 8.55 um (0.146 pF): one LSB is about 0.098 pF closed minus open,
-bottom plate (c1) on the tank} 400 -260 0 0 0.25 0.25 {}
+top plate (c0) on the tank, so the met3 bottom plate loads the switch node} 400 -260 0 0 0.25 0.25 {}
 T {MS W=114 L=0.15: scaled with the MIM, Ron about 23 Ohm at Vgs = 1.0 V, closed-unit Q 34.
 Isolated p-well with body at VBS} 400 1250 0 0 0.25 0.25 {}
 T {RP, RN 100k: far above the 1 kOhm reactance at XP and XN when open} 400 1330 0 0 0.25 0.25 {}

@@ -47,7 +47,11 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l11 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l12 sig_type=std_logic lab=SN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l13 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l14 sig_type=std_logic lab=SN}
-T {CDEG 0.4 pF, x = w(Cpar + 2 CDEG)/gmF about 2.5} 520 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 0 0 0 {name=C2 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -30 0 1 {name=l15 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 760 30 0 1 {name=l16 sig_type=std_logic lab=SP}
+T {CDEG 0.4 pF, x = w(Cpar + 2 CDEG)/gmF about 2.5.
+Two anti-parallel halves, so SP and SN carry equal bottom plates} 520 60 0 0 0.2 0.2 {}

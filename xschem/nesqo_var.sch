@@ -13,17 +13,17 @@ C {devices/ipin.sym} -350 -500 0 0 {name=p3 lab=VTUNE}
 C {devices/ipin.sym} -350 -470 0 0 {name=p4 lab=VBM}
 C {devices/iopin.sym} -350 -440 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CTP1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -430 0 1 {name=l6 sig_type=std_logic lab=MP}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=l7 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 0 -430 0 1 {name=l6 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l7 sig_type=std_logic lab=MP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=CGP1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -280 0 1 {name=l8 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 0 -220 0 1 {name=l9 sig_type=std_logic lab=MP}
+C {devices/lab_pin.sym} 0 -280 0 1 {name=l8 sig_type=std_logic lab=MP}
+C {devices/lab_pin.sym} 0 -220 0 1 {name=l9 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -400 0 0 {name=CTP2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -430 0 1 {name=l10 sig_type=std_logic lab=MP}
-C {devices/lab_pin.sym} 120 -370 0 1 {name=l11 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 120 -430 0 1 {name=l10 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 120 -370 0 1 {name=l11 sig_type=std_logic lab=MP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -250 0 0 {name=CGP2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -280 0 1 {name=l12 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 120 -220 0 1 {name=l13 sig_type=std_logic lab=MP}
+C {devices/lab_pin.sym} 120 -280 0 1 {name=l12 sig_type=std_logic lab=MP}
+C {devices/lab_pin.sym} 120 -220 0 1 {name=l13 sig_type=std_logic lab=GP}
 C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RMP W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -430 0 1 {name=l14 sig_type=std_logic lab=MP}
 C {devices/lab_pin.sym} 400 -370 0 1 {name=l15 sig_type=std_logic lab=VBM}
@@ -321,7 +321,8 @@ C {devices/lab_pin.sym} 1140 110 0 1 {name=l81 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1100 80 0 0 {name=l82 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1140 80 0 1 {name=l83 sig_type=std_logic lab=VTUNE}
 T {CT, CG: two 24 x 24 um plates per position, 2.33 pF,
-bottom plate (c1) toward the tank} 0 -500 0 0 0.25 0.25 {}
+top plate (c0) on the tank and on MP, so the met3 bottom plate
+loads only MP and the quiet gate} 0 -500 0 0 0.25 0.25 {}
 T {RM 20k, RG 1k: far above the 14 Ohm reactance at MP and GP.
 RG puts the gate corner near 34 MHz, so a 16 MHz supply ripple that
 comes through the MIMs is partly shunted before it reaches the gate.} 480 -420 0 0 0.25 0.25 {}
@@ -329,17 +330,17 @@ T {16 x W=216 L=0.15 per side: 2.27 pF at VTUNE 0.2 V, gate swing 0.24 V at A = 
 Repeated rather than one wide device, because the kit model has fixed
 50 Ohm body resistors per instance and no bin above W = 1010 um.} 0 250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -400 0 0 {name=CTN1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -430 0 1 {name=l84 sig_type=std_logic lab=MN}
-C {devices/lab_pin.sym} 1400 -370 0 1 {name=l85 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1400 -430 0 1 {name=l84 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1400 -370 0 1 {name=l85 sig_type=std_logic lab=MN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -250 0 0 {name=CGN1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -280 0 1 {name=l86 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1400 -220 0 1 {name=l87 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 1400 -280 0 1 {name=l86 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 1400 -220 0 1 {name=l87 sig_type=std_logic lab=GN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -400 0 0 {name=CTN2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -430 0 1 {name=l88 sig_type=std_logic lab=MN}
-C {devices/lab_pin.sym} 1520 -370 0 1 {name=l89 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1520 -430 0 1 {name=l88 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 1520 -370 0 1 {name=l89 sig_type=std_logic lab=MN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -250 0 0 {name=CGN2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -280 0 1 {name=l90 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1520 -220 0 1 {name=l91 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 1520 -280 0 1 {name=l90 sig_type=std_logic lab=MN}
+C {devices/lab_pin.sym} 1520 -220 0 1 {name=l91 sig_type=std_logic lab=GN}
 C {sky130_fd_pr/res_high_po.sym} 1800 -400 0 0 {name=RMN W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 -430 0 1 {name=l92 sig_type=std_logic lab=MN}
 C {devices/lab_pin.sym} 1800 -370 0 1 {name=l93 sig_type=std_logic lab=VBM}
