@@ -8,11 +8,12 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIG    := signoff/nesqo.toml
 PYTHON    ?= python3
 CORNER    ?= tt
+SAMPLES   ?= 0
 
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup push pn stress ripple blocks test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress blocks test check clean
 
 all: netlist
 
@@ -39,8 +40,8 @@ pydeps:
 #-----------------------------------------------------------------------
 # One bench at one corner
 #-----------------------------------------------------------------------
-osc tune startup push pn stress ripple: pydeps netlist
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+osc tune startup startup_edge skew push pn stress: pydeps netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # block benches at tt, each in its own run folder two levels down
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------
 # pn.py  phase-noise estimate from the ISF and .noise densities
 # ----------------------------------------------------------------------
+import math
 import sys
 import time
 from dataclasses import dataclass
@@ -25,7 +26,7 @@ PHASES = 12
 CHARGE = 10e-15
 EDGE = 2e-12
 WIDTH = 8e-12
-FIRST = 50e-9
+MARGIN = 2e-9
 SPACING = 16
 LINEARITY = 4
 SETTLED = 0.01
@@ -66,19 +67,19 @@ def tank_vectors():
     return [f"v({node})" for node in TANK]
 
 
-def isf_deck(corner, folder, setting, name, node, charge, period, count=PHASES):
+def isf_deck(corner, folder, setting, first, name, node, charge, period, count=PHASES):
     spacing = (SPACING + 1 / PHASES) * period
-    stop = FIRST + count * spacing - period / 2
+    stop = first + count * spacing - period / 2
     amplitude = charge / (WIDTH + EDGE)
 
     # The reference run keeps the source at zero amplitude, so that its
     # breakpoints, and so its time steps, match the perturbed runs up to the
     # first injection.
     lines = ["vvt vt_drv 0 {vtune}",
-             f"iinj 0 {node} pulse(0 {sim.number(amplitude)} {sim.number(FIRST)} {sim.number(EDGE)} "
+             f"iinj 0 {node} pulse(0 {sim.number(amplitude)} {sim.number(first)} {sim.number(EDGE)} "
              f"{sim.number(EDGE)} {sim.number(WIDTH)} {sim.number(spacing)})"]
     control = [f"save {' '.join(tank_vectors())}",
-               f"tran {sim.number(STEP)} {sim.number(stop)} {sim.number(FIRST - 8e-9)} {sim.number(MAX_STEP)}"]
+               f"tran {sim.number(STEP)} {sim.number(stop)} {sim.number(first - 8e-9)} {sim.number(MAX_STEP)}"]
     control += sim.wrdata(f"{name}.txt", tank_vectors())
     path = sim.write_deck(folder / f"{name}.sp", f"nesqo pn charge injection {name}",
                           corner.includes(), params(setting), lines, control)
@@ -97,22 +98,22 @@ def quadrature(path):
     return t, measure.crossings(t, i), measure.crossings(t, q)
 
 
-def injection_times(period):
+def injection_times(period, first):
     spacing = (SPACING + 1 / PHASES) * period
-    return FIRST + EDGE + WIDTH / 2 + spacing * np.arange(PHASES), spacing
+    return first + EDGE + WIDTH / 2 + spacing * np.arange(PHASES), spacing
 
 
-def lasting_shifts(reference, perturbed, period, count=PHASES):
+def lasting_shifts(reference, perturbed, period, first, count=PHASES):
     """Lasting phase shift of each of the first count injections, in radians.
 
     The phase that I and Q keep apart after an injection decays through the
     coupling, while their common phase stays, so the two are averaged.
     """
-    times, spacing = injection_times(period)
+    times, spacing = injection_times(period, first)
     starts = list(times) + [times[-1] + spacing]
     levels = []
     for ref, pert in zip(reference[1:], perturbed[1:]):
-        before = ref[(ref > FIRST - 12 * period) & (ref < FIRST)]
+        before = ref[(ref > first - 12 * period) & (ref < first)]
         if abs(noise.phase_shift(before, pert, period)) > 1e-6:
             raise MeasurementError("pn: perturbed and reference runs differ before the first injection")
         channel = []
@@ -127,21 +128,21 @@ def lasting_shifts(reference, perturbed, period, count=PHASES):
     return np.diff(np.concatenate([[0.0], levels]))
 
 
-def settled(path):
+def settled(path, first):
     """Refuse a reference run whose amplitude still moves at the first injection."""
     data = wave.read(path)
     t = data["time"]
     i = data[f"v({TANK[0]})"] - data[f"v({TANK[1]})"]
-    before = measure.peak_to_peak(t, i, FIRST - 5e-9, FIRST)
+    before = measure.peak_to_peak(t, i, first - 5e-9, first)
     after = measure.peak_to_peak(t, i, t[-1] - 5e-9, t[-1])
     if abs(before / after - 1) > SETTLED:
         raise MeasurementError(f"pn: swing {before:.4f} V before the first injection but {after:.4f} V at the end, "
-                               f"so the oscillator has not settled by {FIRST * 1e9:g} ns")
+                               f"so the oscillator has not settled by {first * 1e9:g} ns")
 
 
-def injection_phases(reference, period):
+def injection_phases(reference, period, first):
     """Phase of each injection in degrees after a rising zero crossing of I."""
-    times, _ = injection_times(period)
+    times, _ = injection_times(period, first)
     rising = reference[1]
     index = np.searchsorted(rising, times) - 1
     if (index < 0).any() or (index + 1 >= rising.size).any():
@@ -363,12 +364,16 @@ def run(corner, folder):
     setting = sim.find_setting(
         lambda points: sim.oscillator_frequencies(corner, folder / "setting", points), target=TARGET)
     period = 1 / setting.frequency
-    (folder / "setting.txt").write_text(f"{setting.band} {float(setting.vtune)!r} {float(setting.frequency)!r}\n")
 
-    # injection runs, with .noise and then .ac in one slot beside them
-    jobs = [isf_deck(corner, folder, setting, "ref", TANK[0], 0.0, period)]
-    jobs += [isf_deck(corner, folder, setting, f"inj{k}", node, CHARGE, period) for k, node in enumerate(NODES)]
-    jobs.append(isf_deck(corner, folder, setting, "half", TANK[0], CHARGE / 2, period, LINEARITY))
+    # first injection after the settle test of the run at the setting
+    settled_at = sim.settle_time_of(folder / "setting", setting.band, setting.vtune)
+    first = math.ceil((settled_at + measure.SETTLE_SPAN + MARGIN) / 1e-9) * 1e-9
+    print(f"settled {(settled_at - sim.EN_EDGE) * 1e9:.1f} ns after EN, first injection at {first * 1e9:g} ns")
+
+    # injection runs, with .noise and then .ac in the same slot
+    jobs = [isf_deck(corner, folder, setting, first, "ref", TANK[0], 0.0, period)]
+    jobs += [isf_deck(corner, folder, setting, first, f"inj{k}", node, CHARGE, period) for k, node in enumerate(NODES)]
+    jobs.append(isf_deck(corner, folder, setting, first, "half", TANK[0], CHARGE / 2, period, LINEARITY))
     noise_path, noise_expect = noise_deck(corner, folder, setting, setting.frequency)
 
     def transimpedance_deck():
@@ -377,24 +382,24 @@ def run(corner, folder):
         return ac_deck(corner, folder, setting, setting.frequency, inner_branches(sources))[0]
 
     sim.run_all([sim.Job([noise_path, transimpedance_deck])] + jobs)
-    return setting
+    return setting, first
 
 
-def analyse(folder, setting):
+def analyse(folder, setting, first):
     """Print the estimate from the runs in folder."""
     period = 1 / setting.frequency
 
     # ISF of each node
     reference = quadrature(folder / "ref.txt")
-    settled(folder / "ref.txt")
-    gammas = np.array([noise.isf(lasting_shifts(reference, quadrature(folder / f"inj{k}.txt"), period), CHARGE)
+    settled(folder / "ref.txt", first)
+    gammas = np.array([noise.isf(lasting_shifts(reference, quadrature(folder / f"inj{k}.txt"), period, first), CHARGE)
                        for k in range(len(NODES))])
-    half = noise.isf(lasting_shifts(reference, quadrature(folder / "half.txt"), period, LINEARITY), CHARGE / 2)
+    half = noise.isf(lasting_shifts(reference, quadrature(folder / "half.txt"), period, first, LINEARITY), CHARGE / 2)
     full = gammas[0, :LINEARITY]
     linearity = np.sqrt(np.mean((half - full) ** 2) / np.mean(full ** 2))
     if linearity > 0.1:
         raise MeasurementError(f"pn: halving the charge changes the ISF by {100 * linearity:.1f} %")
-    phases = injection_phases(reference, period)
+    phases = injection_phases(reference, period, first)
     spread = np.abs((np.diff(phases) % 360) - 360 / PHASES).max()
     if spread > 10:
         raise MeasurementError(f"pn: injection phases step unevenly, by up to {spread:.1f} degrees off 30")
@@ -446,11 +451,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"Phase noise at {corner.name} is an estimate. It combines Hajimiri and Lee's ISF, from charge "
           "injected into a transient, with device noise densities from .noise at the DC operating point.")
-    setting = run(corner, folder)
+    setting, first = run(corner, folder)
     print(f"band = {setting.band}")
     print(f"vtune_v = {setting.vtune:.4f}")
     print(f"f_ghz = {setting.frequency / 1e9:.5f}")
-    analyse(folder, setting)
+    analyse(folder, setting, first)
     print(f"pn_runtime_s = {time.monotonic() - started:.0f}")
 
 

@@ -1,17 +1,20 @@
 # ----------------------------------------------------------------------
-# push.py  supply pushing at the 2.44 GHz setting
+# push.py  static and 16 MHz supply pushing at 2.44 GHz
 # ----------------------------------------------------------------------
 import os
 
 import numpy as np
 
-from nesqo import measure, sim, wave
+from nesqo import MeasurementError, figures, measure, sim, wave
 
 SUPPLIES = 5
 EN_EDGE = 1e-9
 SETTLED = 40e-9
 CYCLES = 200
 TARGET = 2.44e9
+RIPPLE_HZ = 16e6
+RIPPLE_V = 0.02
+RIPPLE_STOP = 185e-9
 
 corner = sim.Corner.from_env()
 vdd_min = float(os.environ["SIGNOFF_VDD_MIN"])
@@ -33,18 +36,47 @@ for index, vdd in enumerate(supplies):
     path = sim.write_deck(
         corner.folder / f"{name}.sp", f"nesqo pushing at VDD {vdd:.4f} V",
         corner.includes(), params, ["vvt vt_drv 0 {vtune}"],
-        ["save v(ip) v(in)", f"tran 2p {sim.number(stop)} {sim.number(start - 1e-9)} 2p"]
+        ["save v(ip) v(in)", f"tran 2p {sim.number(stop)} 0 2p"]
         + sim.wrdata(f"{name}.txt", ["v(ip)", "v(in)"]))
     jobs.append(sim.Job([path], (f"{name}.txt",)))
+
+# 20 mVpp square ripple from the start, so the fit sees its periodic response
+half = 0.5 / RIPPLE_HZ
+low, high = corner.vdd - RIPPLE_V / 2, corner.vdd + RIPPLE_V / 2
+params = {"ten": EN_EDGE, **sim.band_bits(setting.band), "vtune": setting.vtune, "sig": 0}
+path = sim.write_deck(
+    corner.folder / "ripple.sp", "nesqo ripple: 20 mVpp, 16 MHz square on VDD",
+    corner.includes(), params, ["vvt vt_drv 0 {vtune}"],
+    [f"alter @vdd[pulse] = [ {sim.number(low)} {sim.number(high)} 0 1n 1n {sim.number(half - 1e-9)} "
+     f"{sim.number(2 * half)} ]", "save v(ip) v(in)", f"tran 2p {sim.number(RIPPLE_STOP)} 0 4p"]
+    + sim.wrdata("ripple.txt", ["v(ip)", "v(in)"]))
+jobs.append(sim.Job([path], ("ripple.txt",)))
 sim.run_all(jobs)
 
+# every run settled before the common window
 frequencies = []
 for index, vdd in enumerate(supplies):
     data = wave.read(corner.folder / f"push_{index}.txt")
-    frequency = measure.frequency(data["time"], data["v(ip)"] - data["v(in)"], start, stop)
+    lo = data["v(ip)"] - data["v(in)"]
+    settled = measure.settle_time(data["time"], lo, EN_EDGE, stop)
+    if settled + measure.SETTLE_SPAN > start:
+        raise MeasurementError(f"push: VDD {vdd:.4f} V settles at {settled * 1e9:.1f} ns, after the window's "
+                               f"start at {start * 1e9:.1f} ns less the {measure.SETTLE_SPAN * 1e9:g} ns test")
+    frequency = measure.frequency(data["time"], lo, start, stop)
     frequencies.append(frequency)
-    print(f"VDD {vdd:.4f} V: {frequency / 1e9:.6f} GHz")
+    print(f"VDD {vdd:.4f} V: settled {(settled - EN_EDGE) * 1e9:.1f} ns after EN, {frequency / 1e9:.6f} GHz")
 
 print(f"band = {setting.band}")
 print(f"vtune_v = {setting.vtune:.4f}")
 print(f"mhz_per_v = {measure.pushing_mhz_per_v(supplies, frequencies):.3f}")
+
+# first FM sideband of the ripple's fundamental
+data = wave.read(corner.folder / "ripple.txt")
+lo = data["v(ip)"] - data["v(in)"]
+settled, first, last = measure.settled_window(data["time"], lo, EN_EDGE, RIPPLE_STOP, 2 / RIPPLE_HZ)
+deviation = figures.fm_deviation_hz(data["time"], lo, RIPPLE_HZ, first, last)
+fundamental = 4 / np.pi * RIPPLE_V / 2
+print(f"ripple_settle_ns = {(settled - EN_EDGE) * 1e9:.2f}")
+print(f"ripple_deviation_khz = {deviation / 1e3:.2f}")
+print(f"ripple_mhz_per_v = {deviation / fundamental / 1e6:.3f}")
+print(f"ripple_spur_dbc = {figures.spur_dbc(deviation, RIPPLE_HZ):.2f}")

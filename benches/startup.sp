@@ -1,8 +1,8 @@
-nesqo startup bench: EN edge at 10 ns, growth from noise, 200 ns
+nesqo startup bench: EN edge at 2 ns, growth from the circuit's own noise
 *-----------------------------------------------------------------------
-* startup.sp  start-up, sequence and quadrature error
+* startup.sp  start-up, sequence and quadrature error at band 4
 *-----------------------------------------------------------------------
-.param ten=10n b0=0 b1=0 b2=1 vtune=0.9 sig=4u
+.param ten=2n b0=0 b1=0 b2=1 vtune=0.9 sig=0
 .include ../spice/ind_q10.spice
 .include ../spice/mixer_lo.spice
 .include ../spice/nesqo_core.spice
@@ -12,11 +12,14 @@ vvt   vt_drv  0  {vtune}
 
 .control
 set num_threads=1
+
+source $ROOT/benches/startup_noise.ngs
+
+save v(ip) v(in) v(qp) v(qn) v(en)
+tran 2p 125n 0 4p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(ip) v(in) v(qp) v(qn) v(en)
-tran 2p 200n 0 4p
 wrdata startup.txt v(ip) v(in) v(qp) v(qn) v(en)
 .endc
 .end

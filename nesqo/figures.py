@@ -108,3 +108,21 @@ def spur_dbc(deviation_hz, modulation_hz):
     if deviation_hz <= 0 or modulation_hz <= 0:
         raise MeasurementError("spur_dbc needs a positive deviation and modulation frequency")
     return 20 * np.log10(deviation_hz / (2 * modulation_hz))
+
+
+def kvco_min_mhz_per_v(sweeps):
+    """Smallest -df/dVTUNE in MHz/V between neighbouring VTUNE points of any band.
+
+    f falls as VTUNE rises, so the figure is positive when every band is monotonic and
+    negative where a band folds back.
+    """
+    ranges = band_ranges(sweeps)
+    slopes = []
+    for band in ranges:
+        ordered = sorted(sweeps[band])
+        vtune = np.array([v for v, _ in ordered], dtype=float)
+        freq = np.array([f for _, f in ordered], dtype=float)
+        if (np.diff(vtune) <= 0).any():
+            raise MeasurementError(f"band {band} repeats a VTUNE point")
+        slopes.append((-np.diff(freq) / np.diff(vtune)).min())
+    return float(min(slopes)) / 1e6

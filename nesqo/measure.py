@@ -8,6 +8,8 @@ import numpy as np
 from nesqo import MeasurementError
 
 MIN_CYCLES = 5
+SETTLE_SPAN = 10e-9
+SETTLE_TOLERANCE = 0.005
 
 
 # ----------------------------------------------------------------------
@@ -162,6 +164,71 @@ def t90(t, v, period, start, final_start, final_stop):
         raise MeasurementError(f"t90: envelope never settles at 90 % before {final_stop:g} s")
     fraction = (threshold - amplitude[k]) / (amplitude[k + 1] - amplitude[k])
     return float(centre[k] + fraction * period - start)
+
+
+def cycles(t, v, start, stop):
+    """Per-cycle frequency and half peak-to-peak swing between rising crossings in [start, stop].
+
+    Returns the cycle midpoints, frequencies in Hz and amplitudes in V.
+    """
+    t, v = _trace(t, v, "cycles")
+    _window(t, start, stop, "cycles")
+    times = crossings(t, v)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < 2:
+        raise MeasurementError(f"cycles: no whole cycle in [{start:g}, {stop:g}] s")
+    # noise before start-up can cross twice between two samples
+    index = np.searchsorted(t, times)
+    keep = np.concatenate(([True], np.diff(index) > 0))
+    times, index = times[keep], index[keep]
+    if times.size < 2:
+        raise MeasurementError(f"cycles: no whole cycle in [{start:g}, {stop:g}] s")
+    covered = v[index[0]:index[-1]]
+    high = np.maximum.reduceat(covered, index[:-1] - index[0])
+    low = np.minimum.reduceat(covered, index[:-1] - index[0])
+    return 0.5 * (times[1:] + times[:-1]), 1.0 / np.diff(times), 0.5 * (high - low)
+
+
+def settle_time(t, v, start, stop, span=SETTLE_SPAN, tolerance=SETTLE_TOLERANCE):
+    """Earliest time from start after which amplitude and frequency stay within tolerance for span.
+
+    Both the per-cycle amplitude and the per-cycle frequency must keep their
+    largest to smallest ratio within 1 + tolerance over [ts, ts + span]. The
+    settled window must end by stop, or the run has not settled.
+    """
+    if not span > 0 or not tolerance > 0:
+        raise MeasurementError(f"settle_time: span and tolerance must be positive, got {span!r} and {tolerance!r}")
+    middle, frequency, amplitude = cycles(t, v, start, stop)
+    if amplitude.min() <= 0:
+        raise MeasurementError(f"settle_time: no swing in [{start:g}, {stop:g}] s")
+    for k, first in enumerate(middle):
+        last = first + span
+        if last > stop:
+            break
+        inside = slice(k, np.searchsorted(middle, last, side="right"))
+        if inside.stop - inside.start < MIN_CYCLES:
+            continue
+        steady = (frequency[inside].max() <= (1 + tolerance) * frequency[inside].min()
+                  and amplitude[inside].max() <= (1 + tolerance) * amplitude[inside].min())
+        if steady:
+            return float(first)
+    raise MeasurementError(
+        f"settle_time: amplitude or frequency moves by more than {100 * tolerance:g} % over every "
+        f"{span * 1e9:g} ns in [{start:g}, {stop:g}] s")
+
+
+def settled_window(t, v, start, stop, length, span=SETTLE_SPAN, tolerance=SETTLE_TOLERANCE):
+    """Window of the given length that starts where the settle test ends.
+
+    Returns (settle time, window start, window stop); the window must fit before stop.
+    """
+    settled = settle_time(t, v, start, stop, span, tolerance)
+    first = settled + span
+    if first + length > stop + 1e-6 * (stop - start):
+        raise MeasurementError(
+            f"settled_window: settled at {settled:g} s, so a {length * 1e9:g} ns window after the "
+            f"{span * 1e9:g} ns test ends past {stop:g} s")
+    return settled, first, first + length
 
 
 # ----------------------------------------------------------------------

@@ -19,6 +19,7 @@ PINS = "benches/pins.spice"
 OUTPUT_PINS = ("ip", "in")
 
 BANDS = 8
+EN_EDGE = 1e-9
 BAND_STEP = 0.021
 VTUNE_RANGE = (0.2, 1.6)
 
@@ -117,6 +118,18 @@ def wrdata(path, vectors):
             f"wrdata {path} " + " ".join(vectors)]
 
 
+def pwl(points):
+    """PWL source text from (time, value) pairs, folded onto continuation lines."""
+    pairs = [f"{number(time)} {number(value)}" for time, value in points]
+    if len(pairs) < 2:
+        raise ValueError("a PWL source needs at least two points")
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("PWL times must increase")
+    rows = [" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
 def band_bits(band):
     if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
         raise ValueError(f"band must be an integer 0..{BANDS - 1}, got {band!r}")
@@ -184,7 +197,7 @@ class Job:
     expect: tuple = ()
 
 
-def run_all(jobs, processes=2, poll_seconds=0.2):
+def run_all(jobs, processes=1, poll_seconds=0.2):
     """Run jobs with at most `processes` ngspice runs at once.
 
     Every job is run to its end even when another fails; then the first
@@ -303,33 +316,59 @@ def read_ac(path):
 # frequency runs
 # ----------------------------------------------------------------------
 
-def oscillator_frequencies(corner, folder, points, stop=40e-9, window=15e-9, circuit=None):
+def run_name(band, vtune):
+    return f"f_b{band}_v{vtune:.4f}".replace(".", "p")
+
+
+def settle_time_of(folder, band, vtune, stop=None):
+    """Settle time in s of the frequency run at (band, vtune) in folder."""
+    data = wave.read(Path(folder) / f"{run_name(band, vtune)}.txt")
+    lo = data[f"v({OUTPUT_PINS[0]})"] - data[f"v({OUTPUT_PINS[1]})"]
+    return measure.settle_time(data["time"], lo, EN_EDGE, data["time"][-1] if stop is None else stop)
+
+
+def oscillator_frequencies(corner, folder, points, stops=(45e-9, 90e-9), window=5e-9, circuit=None):
     """Frequency in Hz at each (band, vtune), from a transient of the whole circuit.
 
-    EN rises at 1 ns, and f is taken from v(ip) - v(in) over the last
-    `window` of the run.
+    EN rises at 1 ns, and f is taken from v(ip) - v(in) over `window` right
+    after the settle test. A run that has not settled is run again to the
+    next of `stops`, and fails after the last.
     """
     folder = Path(folder)
-    jobs = []
-    for band, vtune in points:
-        name = f"f_b{band}_v{vtune:.4f}".replace(".", "p")
-        params = {"ten": 1e-9, **band_bits(band), "vtune": vtune, "sig": 0}
-        path = write_deck(
-            folder / f"{name}.sp", f"nesqo frequency at band {band}, VTUNE {vtune:.4f} V",
-            corner.includes(circuit), params, ["vvt vt_drv 0 {vtune}"],
-            [f"save v({OUTPUT_PINS[0]}) v({OUTPUT_PINS[1]})",
-             f"tran 2p {number(stop)} {number(stop - window - 1e-9)} 4p"]
-            + wrdata(f"{name}.txt", [f"v({pin})" for pin in OUTPUT_PINS]))
-        jobs.append(Job([path], (f"{name}.txt",)))
-    run_all(jobs)
+    result = {}
+    waiting = list(points)
+    for stop in stops:
+        jobs = []
+        for band, vtune in waiting:
+            name = run_name(band, vtune)
+            params = {"ten": EN_EDGE, **band_bits(band), "vtune": vtune, "sig": 0}
+            path = write_deck(
+                folder / f"{name}.sp", f"nesqo frequency at band {band}, VTUNE {vtune:.4f} V",
+                corner.includes(circuit), params, ["vvt vt_drv 0 {vtune}"],
+                [f"save v({OUTPUT_PINS[0]}) v({OUTPUT_PINS[1]})",
+                 f"tran 2p {number(stop)} 0 4p"]
+                + wrdata(f"{name}.txt", [f"v({pin})" for pin in OUTPUT_PINS]))
+            jobs.append(Job([path], (f"{name}.txt",)))
+        run_all(jobs)
 
-    result = []
-    for band, vtune in points:
-        name = f"f_b{band}_v{vtune:.4f}".replace(".", "p")
-        data = wave.read(folder / f"{name}.txt")
-        lo = data[f"v({OUTPUT_PINS[0]})"] - data[f"v({OUTPUT_PINS[1]})"]
-        result.append(measure.frequency(data["time"], lo, stop - window, stop))
-    return result
+        unsettled = []
+        for band, vtune in waiting:
+            data = wave.read(folder / f"{run_name(band, vtune)}.txt")
+            lo = data[f"v({OUTPUT_PINS[0]})"] - data[f"v({OUTPUT_PINS[1]})"]
+            try:
+                settled, first, last = measure.settled_window(data["time"], lo, EN_EDGE, stop, window)
+            except MeasurementError:
+                if stop == stops[-1]:
+                    raise
+                unsettled.append((band, vtune))
+                continue
+            result[(band, vtune)] = measure.frequency(data["time"], lo, first, last)
+            print(f"band {band}, VTUNE {vtune:.4f} V: settled {(settled - EN_EDGE) * 1e9:.1f} ns after EN, "
+                  f"{result[(band, vtune)] / 1e9:.5f} GHz")
+        waiting = unsettled
+        if not waiting:
+            break
+    return [result[point] for point in points]
 
 
 # ----------------------------------------------------------------------
@@ -350,8 +389,9 @@ def find_setting(simulate, target=2.44e9, band=4, vtune=0.9, tolerance=2e6, roun
     simulate takes a list of at most two (band, vtune) points, which can run at once, and returns
     their frequencies in Hz. A higher band code lowers f, and f falls as VTUNE rises, but the
     varactor is nearly flat near both ends of VTUNE at some corners, so no slope is assumed. The
-    band is found from the two ends of its VTUNE range, and VTUNE then by trisecting the bracket.
-    The search makes at most `rounds` calls of simulate.
+    two ends of a band's VTUNE range tell whether it holds the target, and how many band steps of
+    about BAND_STEP away the right band lies. Inside the bracket VTUNE comes from regula falsi
+    with the Illinois halving, one run a round. The search makes at most `rounds` calls of simulate.
     """
     low, high = VTUNE_RANGE
     if not low <= vtune <= high:
@@ -393,26 +433,37 @@ def find_setting(simulate, target=2.44e9, band=4, vtune=0.9, tolerance=2e6, roun
         tried.add(band)
         if min(top, bottom) <= target <= max(top, bottom):
             break
+        centre = math.sqrt(top * bottom)
+        jump = round(math.log(centre / target) / -math.log(1 - BAND_STEP))
         step = 1 if target < min(top, bottom) else -1
-        if not 0 <= band + step < BANDS or band + step in tried:
+        following = min(max(band + (jump if jump * step > 0 else step), 0), BANDS - 1)
+        if following in tried:
+            following = band + step
+        if not 0 <= following < BANDS or following in tried:
             raise MeasurementError(f"find_setting: {target / 1e9:g} GHz is outside the tuning range "
                                    f"(band {band} spans {min(top, bottom) / 1e9:.4f} to {max(top, bottom) / 1e9:.4f} GHz)")
-        band += step
+        band = following
 
-    # trisect VTUNE, keeping the part whose ends straddle the target
-    left, right = low, high
+    # regula falsi on VTUNE, halving the weight of an end that stays
+    left, right = (low, known[(band, low)] - target), (high, known[(band, high)] - target)
+    kept = None
     while True:
-        inner = [round(left + (right - left) * share, 4) for share in (1 / 3, 2 / 3)]
-        points = [(band, value) for value in inner]
-        measure_points(points)
-        setting = close(points)
+        weight_left = 0.5 if kept == "left" else 1.0
+        weight_right = 0.5 if kept == "right" else 1.0
+        (v_left, e_left), (v_right, e_right) = left, right
+        e_left, e_right = e_left * weight_left, e_right * weight_right
+        guess = v_left - e_left * (v_right - v_left) / (e_right - e_left)
+        margin = 0.02 * (v_right - v_left)
+        guess = round(min(max(guess, v_left + margin), v_right - margin), 4)
+        point = (band, guess)
+        measure_points([point])
+        setting = close([point])
         if setting:
             return setting
-        edges = [left] + inner + [right]
-        for first, second in zip(edges, edges[1:]):
-            f_first, f_second = known[(band, first)], known[(band, second)]
-            if min(f_first, f_second) <= target <= max(f_first, f_second):
-                left, right = first, second
-                break
+        error = known[point] - target
+        if (error > 0) == (left[1] > 0):
+            left, kept = (guess, error), "right"
         else:
-            raise MeasurementError(f"find_setting: band {band} lost the target between VTUNE {left} and {right} V")
+            right, kept = (guess, error), "left"
+        if right[0] - left[0] < 1e-3:
+            raise MeasurementError(f"find_setting: band {band} lost the target between VTUNE {left[0]} and {right[0]} V")

@@ -107,3 +107,38 @@ def test_spur_level():
     assert figures.spur_dbc(10e6 * 0.0127, 16e6) == pytest.approx(-48.0, abs=0.1)
     with pytest.raises(MeasurementError):
         figures.spur_dbc(0.0, 16e6)
+
+
+# ----------------------------------------------------------------------
+# smallest Kvco
+# ----------------------------------------------------------------------
+
+def linear_band(f0, slope, levels=(0.2, 0.6, 1.0, 1.6)):
+    return [(v, f0 - slope * v) for v in levels]
+
+
+def test_kvco_min_linear():
+    sweeps = {0: linear_band(2.6e9, 50e6), 1: linear_band(2.55e9, 30e6)}
+    assert figures.kvco_min_mhz_per_v(sweeps) == pytest.approx(30.0)
+
+
+def test_kvco_min_order_of_points():
+    band = linear_band(2.6e9, 40e6)
+    assert figures.kvco_min_mhz_per_v({0: band[::-1], 1: linear_band(2.5e9, 60e6)}) == pytest.approx(40.0)
+    assert figures.kvco_min_mhz_per_v({1: linear_band(2.5e9, 60e6), 0: band}) == pytest.approx(40.0)
+
+
+def test_kvco_min_fold_is_negative():
+    # f rises by 2.5 MHz from 0.2 to 0.4 V, as a fold near the low end would
+    band = [(0.2, 2.5389e9), (0.4, 2.5414e9), (0.6, 2.52e9)]
+    assert figures.kvco_min_mhz_per_v({0: band}) == pytest.approx(-12.5)
+
+
+def test_kvco_min_repeated_point():
+    with pytest.raises(MeasurementError):
+        figures.kvco_min_mhz_per_v({0: [(0.2, 2.5e9), (0.2, 2.49e9)]})
+
+
+def test_kvco_min_empty():
+    with pytest.raises(MeasurementError):
+        figures.kvco_min_mhz_per_v({})

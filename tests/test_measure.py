@@ -248,3 +248,90 @@ def test_worst_bad_input():
         measure.worst({})
     with pytest.raises(MeasurementError, match="ss_cold is nan"):
         measure.worst({"tt": 1.0, "ss_cold": float("nan")})
+
+
+# ----------------------------------------------------------------------
+# settle test
+# ----------------------------------------------------------------------
+
+def rising_sine(tau, stop, f=F0):
+    t = np.linspace(0, stop, int(stop * f * 64))
+    return t, (1 - np.exp(-t / tau)) * np.sin(2 * np.pi * f * t + 0.3)
+
+
+def test_settle_time_envelope():
+    # ratio (1 - exp(-(ts + span)/tau)) / (1 - exp(-ts/tau)) = 1.005 fixes ts
+    tau = 5e-9
+    t, v = rising_sine(tau, 120e-9)
+    found = measure.settle_time(t, v, 0.0, 120e-9)
+    ts = np.linspace(1e-9, 100e-9, 200001)
+    ratio = (1 - np.exp(-(ts + 10e-9) / tau)) / (1 - np.exp(-ts / tau))
+    expected = ts[np.argmax(ratio <= 1.005)]
+    assert abs(found - expected) < 1.5 * T0
+
+
+def test_settle_time_frequency_step():
+    # 1 % frequency step at 40 ns with a steady amplitude
+    t = np.linspace(0, 100e-9, 20000)
+    f = np.where(t < 40e-9, F0, 1.01 * F0)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[1:] * np.diff(t))))
+    found = measure.settle_time(t, np.sin(phase), 30e-9, 100e-9)
+    assert 40e-9 <= found < 40e-9 + 2 * T0
+
+
+def test_settle_time_small_frequency_step_passes():
+    # a 0.3 % step stays inside the tolerance
+    t = np.linspace(0, 60e-9, 12000)
+    f = np.where(t < 40e-9, F0, 1.003 * F0)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[1:] * np.diff(t))))
+    assert measure.settle_time(t, np.sin(phase), 30e-9, 60e-9) < 30e-9 + 2 * T0
+
+
+def test_settle_time_span_scales():
+    t, v = rising_sine(5e-9, 150e-9)
+    short = measure.settle_time(t, v, 0.0, 150e-9, span=10e-9)
+    long = measure.settle_time(t, v, 0.0, 150e-9, span=20e-9)
+    # exp(-ts/tau) * (1 - exp(-span/tau)) = 0.005 near the end of the growth
+    assert long > short
+    expected = 5e-9 * math.log((1 - math.exp(-4)) / (1 - math.exp(-2)))
+    assert abs((long - short) - expected) < 1.5 * T0
+
+
+def test_settle_time_never():
+    t, v = rising_sine(40e-9, 60e-9)
+    with pytest.raises(MeasurementError, match="moves by more than"):
+        measure.settle_time(t, v, 0.0, 60e-9)
+
+
+def test_settle_time_flat_input():
+    t = np.linspace(0, 50e-9, 5000)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, np.zeros_like(t), 0.0, 50e-9)
+
+
+def test_settle_time_bad_window():
+    t, v = rising_sine(5e-9, 60e-9)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, v, 10e-9, 80e-9)
+
+
+def test_settled_window_follows_test():
+    t, v = rising_sine(5e-9, 120e-9)
+    settled, first, last = measure.settled_window(t, v, 0.0, 120e-9, 5e-9)
+    assert first == pytest.approx(settled + 10e-9)
+    assert last == pytest.approx(first + 5e-9)
+
+
+def test_settled_window_too_late():
+    t, v = rising_sine(5e-9, 45e-9)
+    with pytest.raises(MeasurementError):
+        measure.settled_window(t, v, 0.0, 45e-9, 20e-9)
+
+
+def test_cycles_amplitude_and_frequency():
+    t = sampled(200)
+    v = 0.4 * np.sin(2 * np.pi * F0 * t)
+    middle, frequency, amplitude = measure.cycles(t, v, 10 * T0, 190 * T0)
+    np.testing.assert_allclose(frequency, F0, rtol=1e-3)
+    np.testing.assert_allclose(amplitude, 0.4, rtol=5e-3)
+    assert middle.size == frequency.size == amplitude.size >= 178

@@ -9,7 +9,10 @@ import pytest
 
 from nesqo import MeasurementError, sim, wave
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the runner tests cannot run")
 
 RC_LINES = ["v1 in 0 pwl(0 0 1p 1)", "r1 in out 1k", "c1 out 0 1n"]
 
@@ -54,8 +57,7 @@ def test_band_bits():
 # runs
 # ----------------------------------------------------------------------
 
-@needs_ngspice
-def test_rc_run(tmp_path):
+def test_rc_run(tmp_path, ngspice):
     sim.run(rc_deck(tmp_path), expect=("rc.txt",))
     data = wave.read(tmp_path / "rc.txt")
     t = data["time"]
@@ -63,21 +65,18 @@ def test_rc_run(tmp_path):
     assert data["v(out)"][k] == pytest.approx(1 - math.exp(-t[k] / 1e-6), abs=0.01)
 
 
-@needs_ngspice
-def test_failing_run_raises(tmp_path):
+def test_failing_run_raises(tmp_path, ngspice):
     deck = rc_deck(tmp_path, lines=RC_LINES[:2] + ["c1 out 0 1n", ".include no_such_file.spice"])
     with pytest.raises(sim.SimulationError):
         sim.run(deck)
 
 
-@needs_ngspice
-def test_missing_output_raises(tmp_path):
+def test_missing_output_raises(tmp_path, ngspice):
     with pytest.raises(sim.SimulationError, match="wrote no other.txt"):
         sim.run(rc_deck(tmp_path), expect=("other.txt",))
 
 
-@needs_ngspice
-def test_run_all_with_a_written_step(tmp_path):
+def test_run_all_with_a_written_step(tmp_path, ngspice):
     first = rc_deck(tmp_path, "first")
 
     def second():
@@ -89,8 +88,7 @@ def test_run_all_with_a_written_step(tmp_path):
         sim.check(tmp_path / f"{name}.sp", (f"{name}.txt",))
 
 
-@needs_ngspice
-def test_run_all_raises_after_every_job(tmp_path):
+def test_run_all_raises_after_every_job(tmp_path, ngspice):
     bad = rc_deck(tmp_path, "bad", RC_LINES + [".include no_such_file.spice"])
     good = rc_deck(tmp_path, "good")
     with pytest.raises(sim.SimulationError, match="bad.sp"):
@@ -208,3 +206,15 @@ def test_find_setting_out_of_range():
 def test_find_setting_bad_frequency():
     with pytest.raises(MeasurementError, match="frequency"):
         sim.find_setting(lambda points: [float("nan")] * len(points))
+
+
+@pytest.mark.parametrize("target", [2.36e9, 2.44e9, 2.52e9])
+def test_find_setting_run_count(target):
+    points = []
+
+    def simulate(batch):
+        points.extend(batch)
+        return [tank(band, vtune) for band, vtune in batch]
+
+    sim.find_setting(simulate, target=target)
+    assert len(points) <= 8

@@ -189,3 +189,8 @@ C {devices/lab_pin.sym} 400 720 0 0 {name=l145 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l147 sig_type=std_logic lab=VSS}
 T {under the tail, so ENI sees no ripple} 360 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1080 0 0 {name=CEN model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1050 0 1 {name=l190 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 780 1110 0 1 {name=l191 sig_type=std_logic lab=VSS}
+T {65 fF on ENB: the EN edge kicks ENB through the inverter's Cgd,
+34 mV above VDD without it, so it eats the stress margin at 1.89 V} 720 1140 0 0 0.15 0.15 {}

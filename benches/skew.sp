@@ -1,8 +1,8 @@
-nesqo ripple bench: 20 mVpp, 16 MHz square on VDD at band 4, VTUNE 0.9 V
+nesqo skew bench: Q tank inductors 0.1 % above the I tank's, band 4
 *-----------------------------------------------------------------------
-* ripple.sp  dynamic pushing from supply ripple
+* skew.sp  quadrature error from an I to Q inductance skew
 *-----------------------------------------------------------------------
-.param ten=1n b0=0 b1=0 b2=1 vtune=0.9 sig=4u
+.param ten=1n b0=0 b1=0 b2=1 vtune=0.9 sig=0
 .include ../spice/ind_q10.spice
 .include ../spice/mixer_lo.spice
 .include ../spice/nesqo_core.spice
@@ -12,17 +12,14 @@ vvt   vt_drv  0  {vtune}
 
 .control
 set num_threads=1
-
-* square ripple from 30 ns with 1 ns edges, two periods
-let low = @vdd[dc] - 0.01
-let high = @vdd[dc] + 0.01
-alter @vdd[pulse] = [ $&low $&high 30n 1n 1n 30.25n 62.5n ]
-save v(ip) v(in)
-tran 2p 160n 0 4p
-
+let inductance = @l.xdut.xl_qp.l1[inductance] * (1 + 1e-3)
+alter l.xdut.xl_qp.l1 = $&inductance
+alter l.xdut.xl_qn.l1 = $&inductance
+save v(ip) v(in) v(qp) v(qn)
+tran 2p 80n 0 4p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata ripple.txt v(ip) v(in)
+wrdata skew.txt v(ip) v(in) v(qp) v(qn)
 .endc
 .end
