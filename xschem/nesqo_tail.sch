@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 2120 -30 0 1 {name=l120 sig_type=std_logic lab=XI}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l121 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l123 sig_type=std_logic lab=VSS}
-T {1:15 unit, Vov near 0.15 V} 2040 60 0 0 0.15 0.15 {}
+T {1:18.75 unit, Vov near 0.15 V} 2040 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RF W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l124 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l125 sig_type=std_logic lab=NG}
@@ -143,9 +143,9 @@ C {devices/lab_pin.sym} 420 330 0 1 {name=l127 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {with the mirror gates fc near 55 kHz} 360 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 360 0 0 {name=MC1
-W=120
+W=152
 L=0.15
-nf=30
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -162,9 +162,9 @@ C {devices/lab_pin.sym} 860 390 0 1 {name=l131 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 860 360 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {Rout over 20k at 0.7 V, ss_cold} 780 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 360 0 0 {name=MT1
-W=240
+W=300
 L=0.5
-nf=60
+nf=75
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,11 +179,11 @@ C {devices/lab_pin.sym} 1280 330 0 1 {name=l133 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 1240 360 0 0 {name=l134 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1280 390 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 360 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {15 x unit, 4 um fingers} 1200 420 0 0 0.15 0.15 {}
+T {18.75 x unit, 1.875 mA, 4 um fingers} 1200 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 360 0 0 {name=MC2
-W=120
+W=152
 L=0.15
-nf=30
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,9 +199,9 @@ C {devices/lab_pin.sym} 1660 360 0 0 {name=l138 sig_type=std_logic lab=VBCG}
 C {devices/lab_pin.sym} 1700 390 0 1 {name=l139 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 1700 360 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 360 0 0 {name=MT2
-W=240
+W=300
 L=0.5
-nf=60
+nf=75
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -217,9 +217,9 @@ C {devices/lab_pin.sym} 2080 360 0 0 {name=l142 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 2120 390 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 360 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MC3
-W=120
+W=152
 L=0.15
-nf=30
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -235,9 +235,9 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l146 sig_type=std_logic lab=VBCG}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l147 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 420 720 0 0 {name=MT3
-W=240
+W=300
 L=0.5
-nf=60
+nf=75
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -253,9 +253,9 @@ C {devices/lab_pin.sym} 400 720 0 0 {name=l150 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 840 720 0 0 {name=MC4
-W=120
+W=152
 L=0.15
-nf=30
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -271,9 +271,9 @@ C {devices/lab_pin.sym} 820 720 0 0 {name=l154 sig_type=std_logic lab=VBCG}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l155 sig_type=std_logic lab=X4}
 C {devices/lab_pin.sym} 860 720 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 720 0 0 {name=MT4
-W=240
+W=300
 L=0.5
-nf=60
+nf=75
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -480,9 +480,9 @@ C {devices/lab_pin.sym} 0 1770 0 1 {name=l209 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l210 sig_type=std_logic lab=ENI}
 T {returns cascode gate charge} -60 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=MD
-W=152
+W=192
 L=0.5
-nf=38
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
