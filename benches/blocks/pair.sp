@@ -19,9 +19,9 @@ ven   en 0 {vdd}
 vdp   dp vdd dc 0 ac {0.5*ti}
 vdn   dn vdd dc 0 ac {-0.5*ti}
 * Q tank (follower gates) driven by the second AC run
-vqp   qp vdd dc 0 ac {0.5*tq}
-vqn   qn vdd dc 0 ac {-0.5*tq}
-.param ti=1 tq=0
+vqp   qp vdd dc 0 ac {0.5*tq} {phq}
+vqn   qn vdd dc 0 ac {-0.5*tq} {phq}
+.param ti=1 tq=0 phq=0
 
 xpair dp dn s1 s2 nesqo_pair
 xf1   vdd qp s1 nesqo_follower
@@ -52,5 +52,17 @@ ac lin 1 2.44e9 2.44e9
 let y_c = (-i(vdp) + i(vdn)) / 2
 let coupling = abs(y_c) / abs(ac1.y_diff)
 print coupling
+
+* both tanks in the locked mode, Q leading I by 90 degrees
+* Start-up grows in this mode, so its figure, not gmrp alone, sets the
+* loop gain; the follower's in-phase share adds to the pair's.
+alterparam ti=1
+alterparam tq=1
+alterparam phq=90
+reset
+ac lin 1 2.44e9 2.44e9
+let y_q = (-i(vdp) + i(vdn)) / 2
+let gmrp_quad = -2 * real(y_q) * 307
+print gmrp_quad
 .endc
 .end
