@@ -28,19 +28,22 @@ xband_q QPT QNT B0 B1 B2 VBS VDD VSS nesqo_band
 * fixed tank capacitance
 * Across the tank, never to VSS, because a tank node reaches 2.61 V at
 * ff_cold. Each pair is drawn anti-parallel so both sides see the same
-* bottom-plate parasitic. 2 x 0.125 pF across is 0.5 pF per side.
-xcfix_i1 IPT INT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
-xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
-xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
-xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
+* bottom-plate parasitic. 2 x 0.059 pF across is 0.24 pF per side, cut
+* from 0.5 pF to hold f_high at ss_hot once the wiring estimate doubled.
+xcfix_i1 IPT INT sky130_fd_pr__cap_mim_m3_1 W=5.28 L=5.28 MF=1
+xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=5.28 L=5.28 MF=1
+xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=5.28 L=5.28 MF=1
+xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=5.28 L=5.28 MF=1
 
 * estimated wire loads
 * Schematic view only. The follower gates cross between the cores, so
-* those tank nets carry the longest runs.
-cw_ipt  IPT  VSS 40f
-cw_int  INT  VSS 40f
-cw_qpt  QPT  VSS 40f
-cw_qnt  QNT  VSS 40f
+* those tank nets carry the longest runs. Each tank node holds the 80 fF
+* of wiring allowed for the drawn core plus the met3 bottom plate of one
+* fixed MIM (1.2 fF). Every other MIM faces the tank with its top plate.
+cw_ipt  IPT  VSS 81f
+cw_int  INT  VSS 81f
+cw_qpt  QPT  VSS 81f
+cw_qnt  QNT  VSS 81f
 cw_s1   S1   VSS 10f
 cw_s2   S2   VSS 10f
 cw_s3   S3   VSS 10f

@@ -87,16 +87,16 @@ C {devices/lab_pin.sym} 180 30 0 1 {name=l21 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 180 90 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 60 0 0 {name=l23 sig_type=std_logic lab=NB0}
 C {devices/lab_pin.sym} 180 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=CP1 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=CP1 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -180 0 1 {name=l25 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 400 -120 0 1 {name=l26 sig_type=std_logic lab=XP1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -150 0 0 {name=CN1 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -150 0 0 {name=CN1 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -180 0 1 {name=l27 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l28 sig_type=std_logic lab=XN1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS1
-W=114
+W=187
 L=0.15
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,16 +191,16 @@ C {devices/lab_pin.sym} 180 480 0 1 {name=l51 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 180 540 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 510 0 0 {name=l53 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} 180 510 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CP2 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CP2 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 1 {name=l55 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l56 sig_type=std_logic lab=XP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 300 0 0 {name=CN2 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 300 0 0 {name=CN2 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l57 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l58 sig_type=std_logic lab=XN2}
 C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=MS2
-W=114
+W=187
 L=0.15
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -223,16 +223,16 @@ C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=RN2 W=0.35 L=99.5 model=res_h
 C {devices/lab_pin.sym} 520 570 0 1 {name=l66 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l67 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 300 0 0 {name=CP3 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 300 0 0 {name=CP3 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 270 0 1 {name=l69 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 760 330 0 1 {name=l70 sig_type=std_logic lab=XP3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 300 0 0 {name=CN3 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 300 0 0 {name=CN3 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 270 0 1 {name=l71 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 880 330 0 1 {name=l72 sig_type=std_logic lab=XN3}
 C {sky130_fd_pr/nfet_01v8.sym} 760 450 0 0 {name=MS3
-W=114
+W=187
 L=0.15
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -327,16 +327,16 @@ C {devices/lab_pin.sym} 180 930 0 1 {name=l95 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 180 990 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 960 0 0 {name=l97 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} 180 960 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 750 0 0 {name=CP4 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 750 0 0 {name=CP4 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 720 0 1 {name=l99 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 400 780 0 1 {name=l100 sig_type=std_logic lab=XP4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 750 0 0 {name=CN4 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 750 0 0 {name=CN4 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 720 0 1 {name=l101 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l102 sig_type=std_logic lab=XN4}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS4
-W=114
+W=187
 L=0.15
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,16 +359,16 @@ C {sky130_fd_pr/res_high_po.sym} 520 1050 0 0 {name=RN4 W=0.35 L=99.5 model=res_
 C {devices/lab_pin.sym} 520 1020 0 1 {name=l110 sig_type=std_logic lab=XN4}
 C {devices/lab_pin.sym} 520 1080 0 1 {name=l111 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 1050 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 750 0 0 {name=CP5 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 750 0 0 {name=CP5 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 720 0 1 {name=l113 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 760 780 0 1 {name=l114 sig_type=std_logic lab=XP5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 750 0 0 {name=CN5 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 750 0 0 {name=CN5 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 720 0 1 {name=l115 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 880 780 0 1 {name=l116 sig_type=std_logic lab=XN5}
 C {sky130_fd_pr/nfet_01v8.sym} 760 900 0 0 {name=MS5
-W=114
+W=187
 L=0.15
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -391,16 +391,16 @@ C {sky130_fd_pr/res_high_po.sym} 880 1050 0 0 {name=RN5 W=0.35 L=99.5 model=res_
 C {devices/lab_pin.sym} 880 1020 0 1 {name=l124 sig_type=std_logic lab=XN5}
 C {devices/lab_pin.sym} 880 1080 0 1 {name=l125 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 860 1050 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 750 0 0 {name=CP6 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 750 0 0 {name=CP6 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 720 0 1 {name=l127 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 1120 780 0 1 {name=l128 sig_type=std_logic lab=XP6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CN6 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CN6 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 720 0 1 {name=l129 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1240 780 0 1 {name=l130 sig_type=std_logic lab=XN6}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 900 0 0 {name=MS6
-W=114
+W=187
 L=0.15
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -423,16 +423,16 @@ C {sky130_fd_pr/res_high_po.sym} 1240 1050 0 0 {name=RN6 W=0.35 L=99.5 model=res
 C {devices/lab_pin.sym} 1240 1020 0 1 {name=l138 sig_type=std_logic lab=XN6}
 C {devices/lab_pin.sym} 1240 1080 0 1 {name=l139 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1220 1050 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 750 0 0 {name=CP7 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 750 0 0 {name=CP7 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 720 0 1 {name=l141 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 1480 780 0 1 {name=l142 sig_type=std_logic lab=XP7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 750 0 0 {name=CN7 model=cap_mim_m3_1 W=8.55 L=8.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 750 0 0 {name=CN7 model=cap_mim_m3_1 W=9.77 L=9.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 720 0 1 {name=l143 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1600 780 0 1 {name=l144 sig_type=std_logic lab=XN7}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 900 0 0 {name=MS7
-W=114
+W=187
 L=0.15
-nf=16
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -455,9 +455,10 @@ C {sky130_fd_pr/res_high_po.sym} 1600 1050 0 0 {name=RN7 W=0.35 L=99.5 model=res
 C {devices/lab_pin.sym} 1600 1020 0 1 {name=l152 sig_type=std_logic lab=XN7}
 C {devices/lab_pin.sym} 1600 1080 0 1 {name=l153 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1580 1050 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {CP, CN 8.55 x 8.55 um (0.146 pF): one LSB is about 0.098 pF closed minus open,
-top plate (c0) on the tank, so the met3 bottom plate loads the switch node} 400 -260 0 0 0.25 0.25 {}
-T {MS W=114 L=0.15: scaled with the MIM, Ron about 23 Ohm at Vgs = 1.0 V, closed-unit Q 34.
-Isolated p-well with body at VBS} 400 1250 0 0 0.25 0.25 {}
+T {CP, CN 9.77 x 9.77 um (0.197 pF): one LSB is about 0.118 pF closed minus open at tt,
+1.3 times the old unit, to widen the span for the 80 fF wiring estimate.
+Top plate (c0) on the tank, so the met3 bottom plate loads the switch node} 400 -260 0 0 0.25 0.25 {}
+T {MS W=187 L=0.15: 1.64 times the old 114 um for a MIM 1.3 times larger, so a closed
+bit keeps a Q of 23 at ss_hot (18 before) and 48 at tt. Isolated p-well with body at VBS} 400 1250 0 0 0.25 0.25 {}
 T {RP, RN 100k: far above the 1 kOhm reactance at XP and XN when open} 400 1330 0 0 0.25 0.25 {}
 T {Bit k repeats the unit 2^k times and shares one driver} 0 1380 0 0 0.25 0.25 {}
