@@ -172,3 +172,135 @@ for the change, and each names the run that covers it.
      - ripple
      - The closed switches keep their overdrive at 16 MHz too.
      - ``ripple`` at every corner.
+
+4. Review of the first cut
+--------------------------
+
+The first cut was reviewed from its netlists, benches and one whole run on the
+schematic. The table gives each finding and the run that covers it now. Runs
+named here are ``signoff sim`` or ``signoff run`` of ``signoff/nesqo.toml`` on
+the schematic, with the estimated wire loads; the core is not yet simulated
+from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - Kvco changes sign: at ss_cold band 0 rose from 2.5389 to 2.5414 GHz
+       between VTUNE 0.2 and 0.4 V.
+     - blocks lock in the radio
+     - Not fixed. The fold is the depletion minimum of the small-signal C-V
+       (failure 25), so a smaller swing does not help. A well bias above
+       VTUNE gives a monotonic C-V on the block bench and needs a new bias
+       leg.
+     - The project's own row ``kvco`` (``tune.kvco_min_mhz_per_v``, at least
+       5 MHz/V) at every corner, listed while it fails.
+   * - RV2
+     - Bottom plates on the tank would take f_high at ss_hot to about
+       2.511 GHz once extracted.
+     - blocks tune_high
+     - Every varactor and band MIM turned top plate to the tank, CDEG in
+       anti-parallel halves, the tank wire estimate raised from 40 to 81 fF,
+       band unit 1.3 times larger, fixed tank MIMs cut.
+     - ``tune`` at every corner prints ``low_margin_pct`` and
+       ``high_margin_pct`` against the 1.5 % aim.
+   * - RV3
+     - Stress ran ss_cold only at 1.71 V, and read 1.932 V at 1.89 V.
+     - erodes stress
+     - ``stress`` runs the corner's supply and vdd_max. The buffer's EN
+       inverter, the worst device, gets 65 fF on ENB (failure 27).
+     - ``stress`` at both supplies of every corner.
+   * - RV4
+     - Windows inside the start-up: tune at 24 ns, ripple at 29 ns, pn at a
+       fixed 50 ns.
+     - corrupts tune, ripple and the model fit
+     - ``nesqo.measure.settle_time`` (amplitude and frequency within 0.5 %
+       over 10 ns) before every window, and a run that does not settle
+       fails. pn starts its injections after the settle test of its own run
+       at the setting.
+     - ``tests/test_measure.py`` known answers. ``tune``, ``push`` (with its
+       ripple run), ``pn``, ``startup`` and the frequency helper print the
+       settle time.
+   * - RV5
+     - Pushing at 16 MHz read 21.6 MHz/V at ss_hot and 20.6 at ss_cold, at
+       band 4 rather than the 2.44 GHz setting.
+     - erodes pushing, ripple stretch row
+     - Measured at the 2.44 GHz setting after the settle test. The path is
+       ripple on the varactor gate (1.69 mV for 12.7 mV on VDD at ss_hot),
+       mostly the tank common mode through the coupling MIMs, with VBM
+       carrying 43 % of the ripple. Not mended yet.
+     - ``push`` runs the ripple and prints ``ripple_mhz_per_v`` and
+       ``ripple_spur_dbc`` for the row ``ripple_push``.
+   * - RV6
+     - Start-up shown only at band 4; ss_hot band 7 at 1.6 V had a loop gain
+       of 1.3 and took about 50 ns.
+     - erodes startup
+     - Pair 110 um, follower 44 um, CDEG halves 12.5 um, core current 7.5 mA.
+       The loop gain at ss_hot band 7 rose from 1.29 to 2.04 (2.01 with 40 fF
+       more per tank node, an AC run of the quadrature mode).
+     - ``startup_edge`` at every corner, band 7 at 1.6 V and band 0 at 0.2 V,
+       with the rows ``startup_edge`` and ``sequence_edge``.
+   * - RV7
+     - The I/Q runs left out inductor mismatch, about 8 degrees per 1 %.
+     - hides phase error
+     - A skew case with the Q inductors 0.1 % above the I inductors.
+     - ``skew`` at every corner, row ``iq_skew``, and ``deg_per_pct``.
+   * - RV8
+     - A clean clone's CI took 55.6 minutes and failed at push's time-out.
+     - blocks every landing
+     - One ngspice per signoff slot, tune at three levels per band, start-up
+       runs of 125 ns, stress in one sequenced run per supply, the ripple run
+       inside ``push``, a band and VTUNE search of one run a round.
+     - The whole run on a clean clone, with the CPU table in the README.
+   * - RV9
+     - ``make osc`` on a fresh clone failed with ``No module named nesqo``.
+     - blocks a new user
+     - The Makefile puts the tree on PYTHONPATH and checks numpy and pytest
+       with a clear message.
+     - ``make osc`` on a fresh clone.
+
+5. Review of the plan for the drawn core
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RP1
+     - Magic extracts every finger as a device, about 4,330 devices for the
+       core.
+     - blocks CI
+     - ``layout/merge_fingers.py`` merges each device's fingers back into
+       one instance and keeps every capacitor, as ``extracted`` of the core.
+     - ``signoff/nesqo_core.toml`` matches it against the schematic. The
+       timed extracted osc waits for the core in ``signoff/nesqo.toml``.
+   * - RP2
+     - A patch to the schematic alone misses once the core is drawn.
+     - no fault caught
+     - Circuit faults patch the schematic and the layout script together, or
+       sit in the top level.
+     - Not built yet; listed under ``faults``.
+   * - RP4
+     - No tank net mirrors its partner in the cross.
+     - false imbalance
+     - Judge each core's differential tank capacitance.
+     - Not built yet; listed under ``tank-balance``.
+   * - RP5
+     - Schematic power leaves CI once the core is simulated from its layout.
+     - a bound unchecked
+     - The wire loads live in ``spice/nesqo_core_wired.spice``, which LVS
+       does not read, and ``osc`` keeps the wired schematic while the core
+       stays schematic in ``signoff/nesqo.toml``.
+     - ``osc`` row ``power`` at tt; the own bench waits for the extracted
+       core in ``signoff/nesqo.toml``.

@@ -173,3 +173,83 @@ VDD), so a closed switch keeps its overdrive at any supply. Pushing at tt fell
 from 8.9 to 0.3 MHz/V, and from 19.2 to 0.2 MHz/V at ss_cold (five-supply runs
 on copies of the cells). The whole-circuit ``push`` bench then gave 0.13 to
 0.51 MHz/V over the four corners.
+
+19. Measurement windows inside the start-up
+-------------------------------------------
+
+The first tune bench measured 24 to 34 ns after EN, while band 7 at ss_hot was
+still growing, and the first ripple fit started 29 ns after EN. A fit of the
+ripple-free ss_hot start-up read 10.6 MHz/V of false pushing. Every window now
+starts after a settle test (``nesqo.measure.settle_time``: amplitude and
+frequency within 0.5 % over 10 ns), and a run that does not settle fails.
+
+20. A VTUNE staircase does not settle in time
+----------------------------------------------
+
+A tune bench that stepped VTUNE and the band in one run failed its own settle
+test at every hold length that fitted the CPU budget (14 to 32 ns). After a
+step the frequency creeps with about 4.5 ns from the varactor gate resistor,
+and the amplitude for 30 ns or more at ss_hot while the coupling midpoint
+re-biases through 20 kOhm. Each point is now its own run from the DC state at
+its VTUNE, at three levels per band (0.2, 0.4 and 1.6 V), with the settle test
+of the frequency helper.
+
+21. A longer run step is not a faster run
+------------------------------------------
+
+A maximum step of 8 ps made the osc bench slower (37 s) than 4 ps (21 s), and
+5 ps took 46 s. With the seeded noise sources stepping every 10 ps the
+truncation-error control takes about 2 ps steps unless the maximum step is 4 ps,
+which it then holds. Benches keep 4 ps.
+
+22. A wider pair lowered the frequency more than AC showed
+-----------------------------------------------------------
+
+Widening the switching pair from 50 to 110 um for start-up (RV6) moved the
+small-signal resonance very little, but in oscillation the pair's gate charge in
+triode lowered ss_hot band 0 from 2.533 to 2.438 GHz, out of the tuning range.
+Width steps are judged by transients, and the fixed tank MIMs were cut to give
+the span back.
+
+23. CDEG scaled with the pair starved the coupling
+---------------------------------------------------
+
+Scaling CDEG with the pair width (11.7 um halves at a 70 um pair) took the
+effective coupling at tt to 0.295. The coupling follows the follower's gm, not
+the pair's, so CDEG was sized by bisection for a coupling of 0.34 (12.5 um
+halves at a 110 um pair with a 44 um follower).
+
+24. Tail current alone did not raise the loop gain
+--------------------------------------------------
+
+Raising the core current from 6.0 to 7.5 mA with the first-cut devices took the
+ss_hot band 7 loop gain only from 1.29 to 1.45, because the band 0 swing rose by
+7.6 % for 25 % more current. Width had to go with it (pair 110 um, follower
+44 um), which gave 2.04.
+
+25. A smaller varactor gate swing does not cure the fold
+---------------------------------------------------------
+
+The C-V fold near VTUNE 0.2 V at ss_cold is the depletion minimum of the
+small-signal C-V, at VTUNE 0.40 V at ss_cold with the gate at 0 V, not
+accumulation under the swing. A larger swing through the coupling ratio (6 of
+16 devices) fixed band 0 but not band 7, whose swing is lower, and low- and
+high-threshold or longer pfets put the minimum at 0.30 to 0.60 V. A well bias
+above VTUNE (about 1.45 V, ground-referred) gives a monotonic C-V at every
+corner on the block bench, and needs a new bias leg.
+
+26. A wider band switch alone cost span
+---------------------------------------
+
+Widening the band switches from 114 to 144 um raised a closed bit's Q from 17.8
+to 22.3 at ss_hot, but added 62 fF of off capacitance, and with the doubled wire
+load f_high at ss_hot fell to 2.472 GHz. The unit MIM is now 1.3 times larger
+with a 187 um switch (Q 23.2 at ss_hot), and the fixed tank MIMs were cut.
+
+27. The buffer EN inverter overshot VDD
+---------------------------------------
+
+The stress bench read 1.924 V at tt and 1.89 V across the buffer's EN inverter
+NMOS. The EN pin edge kicks ENB through the inverter's gate-drain capacitance,
+34 mV above VDD, because ENB carries only two small gates. A 65 fF MIM on ENB
+in ``nesqo_buf`` holds the kick down.
