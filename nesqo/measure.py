@@ -306,3 +306,26 @@ def worst(values):
             raise MeasurementError(f"worst: {name} is {value}")
     name = max(values, key=values.get)
     return name, values[name]
+
+
+# ----------------------------------------------------------------------
+# start-up figures
+# ----------------------------------------------------------------------
+
+def startup(t, vi, vq, en_edge, stop, final=20e-9, sequence_after=100e-9):
+    """Settle time and t90 from EN, the Q lead at EN + sequence_after, and the final phase error.
+
+    Both channels must pass the settle test before the final window, the
+    last `final` seconds of the run, which gives the final amplitude and the
+    phase error. t90 is the later of I and Q.
+    """
+    final_start = stop - final
+    settled = max(settle_time(t, v, en_edge, final_start) for v in (vi, vq))
+    period = 1.0 / frequency(t, vi, final_start, stop)
+    at = en_edge + sequence_after
+    return {
+        "settle_ns": (settled - en_edge) * 1e9,
+        "t90_ns": max(t90(t, v, period, en_edge, final_start, stop) for v in (vi, vq)) * 1e9,
+        "q_lead_deg": q_lead_deg(t, vi, vq, at - 5 * period, at + 5 * period),
+        "phase_err_deg": phase_error_deg(t, vi, vq, final_start, stop),
+    }

@@ -335,3 +335,44 @@ def test_cycles_amplitude_and_frequency():
     np.testing.assert_allclose(frequency, F0, rtol=1e-3)
     np.testing.assert_allclose(amplitude, 0.4, rtol=5e-3)
     assert middle.size == frequency.size == amplitude.size >= 178
+
+
+# ----------------------------------------------------------------------
+# start-up figures
+# ----------------------------------------------------------------------
+
+def quadrature_startup(lead_deg, tau=4e-9, en=2e-9, stop=125e-9):
+    t = np.linspace(0, stop, int(stop * F0 * 40))
+    envelope = np.where(t > en, 1 - np.exp(-np.clip(t - en, 0, None) / tau), 0.0)
+    phase = 2 * np.pi * F0 * t
+    return t, envelope * np.sin(phase), envelope * np.sin(phase + math.radians(lead_deg))
+
+
+def test_startup_figures():
+    t, vi, vq = quadrature_startup(90.0)
+    figures = measure.startup(t, vi, vq, 2e-9, 125e-9)
+    # 90 % of a 1 - exp(-t/tau) envelope at tau * ln 10
+    assert figures["t90_ns"] == pytest.approx(4.0 * math.log(10), abs=0.5)
+    assert figures["q_lead_deg"] == pytest.approx(90.0, abs=0.1)
+    assert figures["phase_err_deg"] < 0.1
+    assert figures["settle_ns"] < 30
+
+
+def test_startup_swapped_channels():
+    t, vi, vq = quadrature_startup(90.0)
+    figures = measure.startup(t, vq, vi, 2e-9, 125e-9)
+    assert figures["q_lead_deg"] == pytest.approx(-90.0, abs=0.1)
+    assert figures["phase_err_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_startup_later_channel_counts():
+    t, vi, _ = quadrature_startup(90.0, tau=4e-9)
+    _, _, vq = quadrature_startup(90.0, tau=8e-9)
+    assert measure.startup(t, vi, vq, 2e-9, 125e-9)["t90_ns"] == pytest.approx(8.0 * math.log(10), abs=0.7)
+    assert measure.startup(t, vq, vi, 2e-9, 125e-9)["t90_ns"] == pytest.approx(8.0 * math.log(10), abs=0.7)
+
+
+def test_startup_not_settled():
+    t, vi, vq = quadrature_startup(90.0, tau=60e-9)
+    with pytest.raises(MeasurementError):
+        measure.startup(t, vi, vq, 2e-9, 125e-9)
