@@ -12,7 +12,7 @@ CORNER    ?= tt
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup push pn stress ripple blocks test check clean
+.PHONY: all pydeps netlist osc tune startup push pn stress ripple blocks layout test check clean
 
 all: netlist
 
@@ -52,6 +52,33 @@ blocks: netlist
 	    || { echo "$$bench failed, see build/block_$$bench/$$bench.log"; exit 1; }; \
 	  echo "$$bench: build/block_$$bench/$$bench.log"; \
 	done
+
+#-----------------------------------------------------------------------
+# Drawn core
+#-----------------------------------------------------------------------
+# The schematic that LVS reads is the core's SPICE over its leaf cells;
+# the project's extraction is Magic's netlist with each device's fingers
+# merged back into one instance.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := nesqo_pair nesqo_follower nesqo_var nesqo_band nesqo_tail
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: build/layout/nesqo_core.gds build/layout/nesqo_core.spice build/layout/nesqo_core_merged.spice
+
+build/layout/nesqo_core.gds: layout/nesqo_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.ext && $(MAGIC) ../../layout/nesqo_core.tcl >magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+build/layout/nesqo_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/nesqo_core.spice
+	cat $^ >$@
+
+build/layout/nesqo_core_magic.spice: build/layout/nesqo_core.gds layout/extract.tcl
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl >extract.log 2>&1
+	@test -s $@ || { echo "Magic wrote no netlist, see build/layout/extract.log"; exit 1; }
+
+build/layout/nesqo_core_merged.spice: build/layout/nesqo_core_magic.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 #-----------------------------------------------------------------------
 # Tests and sign-off

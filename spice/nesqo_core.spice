@@ -34,17 +34,4 @@ xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
 xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
 xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1
 
-* estimated wire loads
-* Schematic view only. The follower gates cross between the cores, so
-* those tank nets carry the longest runs.
-cw_ipt  IPT  VSS 40f
-cw_int  INT  VSS 40f
-cw_qpt  QPT  VSS 40f
-cw_qnt  QNT  VSS 40f
-cw_s1   S1   VSS 10f
-cw_s2   S2   VSS 10f
-cw_s3   S3   VSS 10f
-cw_s4   S4   VSS 10f
-cw_vbs  VBS  VSS 20f
-cw_vbm  VBM  VSS 20f
 .ends nesqo_core

@@ -1,0 +1,125 @@
+#-----------------------------------------------------------------------
+# merge_fingers.py  Magic's core netlist with fingers merged per device
+#-----------------------------------------------------------------------
+"""Flatten Magic's hierarchical netlist of the drawn core and merge the
+fingers of each generated MOS back into one instance (nf, total W, summed
+junction areas and perimeters). Every capacitor is kept."""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+
+
+def read_netlist(path):
+    text = open(path).read().replace("\n+", " ")
+    cells = OrderedDict()
+    top = []
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = {"ports": words[2:], "lines": []}
+            cells[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif current is not None:
+            current["lines"].append(words)
+        else:
+            top.append(words)
+    return cells, top
+
+
+def parameters(words):
+    values = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            values[key.lower()] = float(value)
+    return values
+
+
+def merge_mos(instance, fingers):
+    """One device from fingers that share gate, body and the pair of diffusion nets."""
+    drain, gate, source, body, model = fingers[0][:5]
+    total = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for nets in fingers:
+        values = parameters(nets[5:])
+        total["w"] += values["w"]
+        if nets[0] == drain:
+            total["ad"] += values["ad"]
+            total["pd"] += values["pd"]
+            total["as"] += values["as"]
+            total["ps"] += values["ps"]
+        else:
+            total["ad"] += values["as"]
+            total["pd"] += values["ps"]
+            total["as"] += values["ad"]
+            total["ps"] += values["pd"]
+    length = parameters(fingers[0][5:])["l"]
+    return (f"X{instance} {drain} {gate} {source} {body} {model} l={length:g} "
+            f"w={total['w']:g} nf={len(fingers)} ad={total['ad']:.6g} as={total['as']:.6g} "
+            f"pd={total['pd']:.6g} ps={total['ps']:.6g}")
+
+
+def split(words):
+    names = [word for word in words[1:] if "=" not in word]
+    return names[:-1], names[-1], [word for word in words[1:] if "=" in word]
+
+
+def expand(name, cell, nets, out):
+    mapping = dict(zip(cell["ports"], nets))
+
+    def net(node):
+        return mapping.get(node, f"{name}_{node}")
+
+    groups = OrderedDict()
+    for words in cell["lines"]:
+        kind = words[0][0].upper()
+        if kind == "X":
+            terminals, model, params = split(words)
+            terminals = [net(node) for node in terminals]
+            if MOS.match(model):
+                drain, gate, source, body = terminals
+                key = (gate, body, frozenset((drain, source)), model, parameters(params)["l"])
+                groups.setdefault(key, []).append([drain, gate, source, body, model] + params)
+            else:
+                out["devices"].append(" ".join([f"X{name}_{words[0][1:]}"] + terminals + [model] + params))
+        elif kind == "C":
+            a, b = net(words[1]), net(words[2])
+            if a != b:
+                out["caps"].append((a, b, words[3]))
+    for index, fingers in enumerate(groups.values()):
+        suffix = "" if len(groups) == 1 else f"_{index}"
+        out["devices"].append(merge_mos(name + suffix, fingers))
+
+
+def main(source, target):
+    cells, top = read_netlist(source)
+    core = cells.pop("nesqo_core")
+    out = {"devices": [], "caps": []}
+    for words in core["lines"]:
+        if words[0][0].upper() == "X" and split(words)[1] in cells:
+            terminals, model, _ = split(words)
+            expand(words[0][1:], cells[model], terminals, out)
+        else:
+            expand("top", {"ports": core["ports"], "lines": [words]}, core["ports"], out)
+
+    with open(target, "w") as file:
+        file.write("* nesqo_core extracted by Magic, fingers merged per device (layout/merge_fingers.py)\n")
+        file.write(f".subckt nesqo_core {' '.join(core['ports'])}\n")
+        for line in out["devices"]:
+            file.write(line + "\n")
+        for index, (a, b, value) in enumerate(out["caps"]):
+            file.write(f"C{index} {a} {b} {value}\n")
+        file.write(".ends nesqo_core\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

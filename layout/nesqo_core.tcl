@@ -1,0 +1,578 @@
+#-----------------------------------------------------------------------
+# nesqo_core.tcl  drawn Nesqo core, kit generators and explicit wires
+#-----------------------------------------------------------------------
+# Magic runs this in build/layout. Every device is one kit generator
+# call; each of its terminals leaves on a horizontal metal2 strap to a
+# vertical metal3 track of its net at the left of its column, and nets
+# shared between columns join on metal4 rows above the columns.
+
+#-----------------------------------------------------------------------
+# Device sizes
+#-----------------------------------------------------------------------
+set pair_w      50     ;# gm for start-up at ss_hot
+set pair_nf     25
+set fol_w       20     ;# coupling m of about 0.35
+set fol_nf      10
+set var_w       216    ;# 16 per side keep the body network off the Q
+set var_nf      54
+set var_count   16
+set band_bits   {1 2 2 4 4 4 4}
+set band_sw_w   114    ;# closed-switch Q against the unit MIM
+set band_sw_nf  16
+set tail_w      240    ;# 1.5 mA per branch from the 1:15 mirror
+set tail_nf     60
+set casc_w      120
+set casc_nf     30
+
+#-----------------------------------------------------------------------
+# Drawing rules
+#-----------------------------------------------------------------------
+set track_pitch 1.2    ;# metal3 tracks, 0.5 wide
+set row_pitch   2.0    ;# metal4 rows, 1.0 wide
+set strap_w     0.26
+set device_gap  2.0
+set dnw_margin  3.0    ;# devices to the deep n-well edge
+set dnw_space   8.0    ;# deep n-wells apart, above the 6.3 rule
+
+drc off
+load nesqo_core
+
+#-----------------------------------------------------------------------
+# Geometry helpers
+#-----------------------------------------------------------------------
+proc grid {v} {return [format %.3f [expr {round($v / 0.005) * 0.005}]]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+proc via {layer x y {size 0}} {
+    array set min {via1 0.26 via2 0.32 via3 0.40 viali 0.17}
+    if {$size == 0} {set size $min($layer)}
+    set h [expr {$size / 2.0}]
+    set x [grid $x]
+    set y [grid $y]
+    array set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+    array set extra {via1 0.035 via2 0.05 via3 0.07}
+    if {[info exists pads($layer)]} {
+        foreach metal $pads($layer) {
+            rect $metal [expr {$x - $h - $extra($layer)}] [expr {$y - $h}] [expr {$x + $h + $extra($layer)}] [expr {$y + $h}]
+        }
+    }
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc bounds {rects} {
+    set b {1e9 1e9 -1e9 -1e9}
+    foreach r $rects {
+        set b [list [expr {min([lindex $b 0], [lindex $r 0])}] [expr {min([lindex $b 1], [lindex $r 1])}] \
+            [expr {max([lindex $b 2], [lindex $r 2])}] [expr {max([lindex $b 3], [lindex $r 3])}]]
+    }
+    return $b
+}
+
+# rectangles of a generated cell by layer, in um, cached per cell
+proc shapes {cell} {
+    global shape_cache
+    if {![info exists shape_cache($cell)]} {
+        writeall force $cell
+        set file [open $cell.mag]
+        set layer ""
+        set result [dict create]
+        foreach line [split [read $file] \n] {
+            if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+            if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+                dict lappend result $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                    [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            }
+        }
+        close $file
+        set shape_cache($cell) $result
+    }
+    return $shape_cache($cell)
+}
+
+# place a generator at (x, y) as its lower-left corner; returns its
+# shapes moved to where they were drawn and its bounding box
+proc generate {inst device x y args} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sky130::$device $inst {*}$args
+    select cell $inst
+    set cell [cellname list celldef]
+    set placed [select bbox]
+    set found [shapes $cell]
+    set xmin 1e9; set ymin 1e9
+    dict for {layer rects} $found {
+        foreach r $rects {
+            set xmin [expr {min($xmin, [lindex $r 0])}]
+            set ymin [expr {min($ymin, [lindex $r 1])}]
+        }
+    }
+    set dx [expr {[lindex $placed 0] * 0.005 - $xmin}]
+    set dy [expr {[lindex $placed 1] * 0.005 - $ymin}]
+    set moved [dict create]
+    dict for {layer rects} $found {
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend moved $layer [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+        }
+    }
+    select clear
+    set bbox [lmap v $placed {expr {$v * 0.005}}]
+    global col current
+    set col($current,right) [expr {max($col($current,right), [lindex $bbox 2])}]
+    return [list $moved $bbox]
+}
+
+#-----------------------------------------------------------------------
+# Columns, tracks and straps
+#-----------------------------------------------------------------------
+# A column has its tracks at the left and its devices at the right.
+proc column {name x ntracks} {
+    global col track_pitch current
+    set current $name
+    set col($name,right) $x
+    lappend col(all) $name
+    set col($name,x) $x
+    set col($name,n) 0
+    set col($name,max) $ntracks
+    set col($name,dev) [expr {$x + $ntracks * $track_pitch + 3.0}]
+    set col($name,y) 0.0
+}
+
+proc track {name net} {
+    global col track_pitch
+    if {![info exists col($name,t,$net)]} {
+        if {$col($name,n) >= $col($name,max)} {error "column $name is out of tracks at $net"}
+        set col($name,t,$net) [expr {$col($name,x) + ($col($name,n) + 0.5) * $track_pitch}]
+        incr col($name,n)
+        lappend col($name,nets) $net
+    }
+    return $col($name,t,$net)
+}
+
+# metal2 strap from a via1 at (x, y) to the net's track
+proc strap {name net x y} {
+    global col strap_w
+    set tx [track $name $net]
+    set y [grid $y]
+    set h [expr {$strap_w / 2.0}]
+    rect metal2 [expr {$tx - 0.3}] [expr {$y - $h}] [expr {$x + 0.18}] [expr {$y + $h}]
+    via via2 $tx $y
+    lappend col($name,span,$net) $y
+}
+
+#-----------------------------------------------------------------------
+# Devices
+#-----------------------------------------------------------------------
+# MOS: the generator puts the gate contacts of short gates alternately
+# above and below the fingers, so both strips are joined on metal1 at the
+# right. Even diffusions (a) take a via1 at three quarters of the finger,
+# odd ones (b) at one quarter, and the body leaves from the bottom guard
+# corner. With tie set the a fingers join the bottom guard on metal1.
+proc mos {name inst type w l nf gate a b body {tie 0}} {
+    global col device_gap
+    set finger [expr {double($w) / $nf}]
+    lassign [generate $inst sky130_fd_pr__$type $col($name,dev) $col($name,y) \
+        w $finger l $l nf $nf guard 1 topc 1 botc [expr {!$tie}] viagb 100] found bbox
+    set fingers {}
+    set pads {}
+    foreach r [dict get $found viali] {
+        lassign $r x0 y0 x1 y1
+        if {$y1 - $y0 > 0.25 && $x1 - $x0 < 0.2} {
+            lappend fingers [list [expr {($x0 + $x1) / 2}] $y0 $y1]
+        } else {
+            lappend pads $r
+        }
+    }
+    set fingers [lsort -real -index 0 $fingers]
+    set fy0 [lindex $fingers 0 1]
+    set fy1 [lindex $fingers 0 2]
+    set lowest [lindex [bounds $pads] 1]
+    set top {}; set low {}; set ring {}
+    foreach r $pads {
+        if {[lindex $r 1] > $fy1} {
+            lappend top $r
+        } elseif {[lindex $r 1] < $lowest + 0.01} {
+            lappend ring $r
+        } else {
+            lappend low $r
+        }
+    }
+
+    # gate strips and their join at the right
+    set xj [expr {[lindex $fingers end 0] + 0.34}]
+    set tb [bounds $top]
+    set ty0 [expr {[lindex $tb 1] - 0.03}]
+    rect metal1 [expr {[lindex $tb 0] - 0.06}] $ty0 [expr {$xj + 0.14}] [expr {$ty0 + 0.30}]
+    if {[llength $low]} {
+        set lb [bounds $low]
+        set ly1 [expr {[lindex $lb 3] + 0.03}]
+        rect metal1 [expr {[lindex $lb 0] - 0.06}] [expr {$ly1 - 0.23}] [expr {$xj + 0.14}] $ly1
+        rect metal1 $xj [expr {$ly1 - 0.23}] [expr {$xj + 0.14}] [expr {$ty0 + 0.30}]
+    }
+    set gx [expr {[lindex $tb 0] + 0.13}]
+    via via1 $gx [expr {$ty0 + 0.15}]
+    strap $name $gate $gx [expr {$ty0 + 0.15}]
+
+    # source and drain fingers
+    set inset [expr {max(0.13, ($fy1 - $fy0) / 4)}]
+    if {$fy1 - $fy0 < 1.2} {set inset 0.13}
+    set ya [expr {$fy1 - $inset}]
+    set yb [expr {$fy0 + $inset}]
+    set rb [bounds $ring]
+    set ry [expr {([lindex $rb 1] + [lindex $rb 3]) / 2}]
+    set i 0
+    foreach f $fingers {
+        set x [lindex $f 0]
+        if {$i % 2 == 0} {
+            if {$tie} {
+                rect metal1 [expr {$x - 0.115}] $ry [expr {$x + 0.115}] $fy0
+            } else {
+                via via1 $x $ya
+                set xa $x
+            }
+        } else {
+            via via1 $x $yb
+            set xb $x
+        }
+        incr i
+    }
+    if {!$tie} {strap $name $a $xa $ya}
+    strap $name $b $xb $yb
+
+    # body from the bottom guard, one strap pitch below it
+    set rx [expr {[lindex $rb 0] + 0.13}]
+    if {$tie} {
+        rect metal1 [expr {$rx - 0.165}] [expr {$ry - 0.13}] [expr {[lindex $fingers 0 0] + 0.115}] [expr {$ry + 0.13}]
+    }
+    set by [expr {$ry - 0.3}]
+    rect metal1 [expr {$rx - 0.165}] [expr {$by - 0.13}] [expr {$rx + 0.165}] $ry
+    via via1 $rx $by
+    strap $name $body $rx $by
+
+    set col($name,y) [expr {[lindex $bbox 3] + $device_gap}]
+    return $bbox
+}
+
+# MIM with its top plate (c0) reached on metal4 from the left of the
+# contact, and the bottom plate (c1) from the generator's metal4 strip at
+# the right, taken below the plate and back to the left
+proc mim {name inst w l top bottom} {
+    global col device_gap
+    set x [expr {$col($name,dev) + 2.0}]
+    set y [expr {$col($name,y) + 2.0}]
+    set limit [expr {max(30.0, $w, $l)}]
+    lassign [generate $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l wmax $limit lmax $limit] found bbox
+    lassign [bounds [dict get $found mimcapcontact]] cx0 cy0 cx1 cy1
+    set yt [expr {($cy0 + $cy1) / 2}]
+    set tx [track $name $top]
+    rect metal4 [expr {$tx - 0.3}] [expr {$yt - 0.5}] [expr {$cx0 + 1.0}] [expr {$yt + 0.5}]
+    via via3 $tx $yt
+    lappend col($name,span,$top) $yt
+
+    lassign [bounds [dict get $found via3]] vx0 vy0 vx1 vy1
+    set py0 [lindex [bounds [dict get $found metal3]] 1]
+    set yb [expr {$py0 - 1.2}]
+    set bx [track $name $bottom]
+    rect metal4 $vx0 [expr {$yb - 0.5}] $vx1 $vy1
+    rect metal4 [expr {$bx - 0.3}] [expr {$yb - 0.5}] $vx1 [expr {$yb + 0.5}]
+    via via3 $bx $yb
+    lappend col($name,span,$bottom) $yb
+
+    set col($name,y) [expr {[lindex $bbox 3] + $device_gap}]
+    return $bbox
+}
+
+# high-resistance poly, vertical, terminals at the bottom (a) and top (b);
+# a row of them steps up by one strap so that no two straps share a height
+proc res {name inst w l a b {x 0} {y 0}} {
+    global col device_gap
+    if {$x == 0} {set x $col($name,dev)}
+    if {$y == 0} {set y $col($name,y)}
+    set kind [string map {. p} [format %.2f $w]]
+    lassign [generate $inst sky130_fd_pr__res_high_po_$kind $x $y w $w l $l] found bbox
+    set metal [dict get $found metal1]
+    set mid [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
+    set lower {}; set upper {}
+    foreach r $metal {
+        if {[lindex $r 3] < $mid} {lappend lower $r} else {lappend upper $r}
+    }
+    foreach group [list $lower $upper] net [list $a $b] {
+        lassign [bounds $group] x0 y0 x1 y1
+        set cx [expr {($x0 + $x1) / 2}]
+        set cy [expr {($y0 + $y1) / 2}]
+        via via1 $cx $cy
+        strap $name $net $cx $cy
+    }
+    return $bbox
+}
+
+# isolated p-well: deep n-well with its n-well ring tapped to a net
+proc dnwell {name x0 y0 x1 y1 net} {
+    rect dnwell $x0 $y0 $x1 $y1
+    rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
+    box values [grid [expr {$x0 + 1.5}]]um [grid [expr {$y0 + 1.5}]]um [grid [expr {$x1 - 1.5}]]um [grid [expr {$y1 - 1.5}]]um
+    erase nwell
+    set ty [expr {$y0 + 0.5}]
+    set tx [expr {$x0 + 2.5}]
+    rect nsubdiff [expr {$tx - 0.4}] [expr {$ty - 0.3}] [expr {$tx + 0.4}] [expr {$ty + 0.3}]
+    rect locali [expr {$tx - 0.3}] [expr {$ty - 0.2}] [expr {$tx + 0.3}] [expr {$ty + 0.2}]
+    via nsubdiffcont $tx $ty 0.17
+    rect metal1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+    via viali $tx $ty
+    via via1 $tx $ty
+    strap $name $net $tx $ty
+}
+
+# resistors side by side, each a strap pitch above the last
+proc resrow {name list} {
+    global col device_gap
+    set x $col($name,dev)
+    set y0 $col($name,y)
+    set y $y0
+    set top $y0
+    foreach item $list {
+        lassign $item inst w l a b
+        set bbox [res $name $inst $w $l $a $b $x $y]
+        set x [expr {[lindex $bbox 2] + 1.0}]
+        set y [expr {$y + 0.8}]
+        set top [expr {max($top, [lindex $bbox 3])}]
+    }
+    set col($name,y) [expr {$top + $device_gap}]
+}
+
+# MIM larger than the generator's 30 um, as an array of equal units
+proc mimarray {name inst w l n top bottom} {
+    for {set i 1} {$i <= $n} {incr i} {
+        mim $name ${inst}_$i [expr {$w / sqrt($n)}] [expr {$l / sqrt($n)}] $top $bottom
+    }
+}
+
+# devices of one isolated p-well, stacked, inside a deep n-well
+proc well {name ring devices} {
+    global col dnw_margin dnw_space
+    set y0 [expr {$col($name,y) + 1.0}]
+    set col($name,y) [expr {$y0 + $dnw_margin}]
+    set x1 0
+    foreach d $devices {
+        set bbox [mos $name {*}$d]
+        set x1 [expr {max($x1, [lindex $bbox 2])}]
+    }
+    set y1 [expr {$col($name,y) - 2.0 + $dnw_margin}]
+    dnwell $name [expr {$col($name,dev) - $dnw_margin}] $y0 [expr {$x1 + $dnw_margin}] $y1 $ring
+    set col($name,y) [expr {$y1 + $dnw_space}]
+    return [expr {$x1 + $dnw_margin + 0.5}]
+}
+
+#-----------------------------------------------------------------------
+# Blocks
+#-----------------------------------------------------------------------
+# varactors of one bank: gates GP and GN, wells strapped one by one
+proc varactors {name side} {
+    global var_w var_nf var_count
+    foreach half {P N} {
+        for {set i 1} {$i <= $var_count} {incr i} {
+            mos $name xmv${half}${i}_$side pfet_01v8 $var_w 0.15 $var_nf \
+                ${side}_G$half VTUNE VTUNE VTUNE
+        }
+    }
+}
+
+# coupling, fixed and band MIMs of one bank, top plates on the tank
+proc bank_caps {name side tp tn} {
+    foreach half {P N} tank [list $tp $tn] {
+        for {set i 1} {$i <= 2} {incr i} {
+            mim $name xct${half}${i}_$side 24 24 $tank ${side}_M$half
+            mim $name xcg${half}${i}_$side 24 24 ${side}_M$half ${side}_G$half
+        }
+    }
+    mim $name xcfix1_$side 7.9 7.9 $tp $tn
+    mim $name xcfix2_$side 7.9 7.9 $tn $tp
+    for {set u 1} {$u <= 7} {incr u} {
+        mim $name xcp${u}_$side 8.55 8.55 $tp ${side}_XP$u
+        mim $name xcn${u}_$side 8.55 8.55 $tn ${side}_XN$u
+    }
+}
+
+# band switches in one well at VBS, their drivers and bias resistors
+proc bank_switches {name side} {
+    global band_bits band_sw_w band_sw_nf
+    set gate {G0 G1 G1 G2 G2 G2 G2}
+    set devices {}
+    for {set u 1} {$u <= 7} {incr u} {
+        lappend devices [list xms${u}_$side nfet_01v8 $band_sw_w 0.15 $band_sw_nf \
+            ${side}_[lindex $gate [expr {$u - 1}]] ${side}_XP$u ${side}_XN$u VBS]
+    }
+    well $name VDD $devices
+    for {set k 0} {$k <= 2} {incr k} {
+        mos $name xmpa${k}_$side pfet_01v8 1 0.15 1 B$k ${side}_NB$k VDD VDD
+        mos $name xmna${k}_$side nfet_01v8 0.5 0.15 1 B$k VSS ${side}_NB$k VSS 1
+        mos $name xmpb${k}_$side pfet_01v8 12 0.15 2 ${side}_NB$k ${side}_G$k VDD VDD
+        mos $name xmnb${k}_$side nfet_01v8 4 0.15 2 ${side}_NB$k ${side}_G$k VSS VSS
+    }
+    set row {}
+    for {set u 1} {$u <= 7} {incr u} {
+        lappend row [list xrp${u}_$side 0.35 99.5 VBS ${side}_XP$u]
+        lappend row [list xrn${u}_$side 0.35 99.5 VBS ${side}_XN$u]
+    }
+    resrow $name $row
+    set row {}
+    foreach half {P N} {
+        lappend row [list xrm${half}_$side 0.35 19.1 VBM ${side}_M$half]
+        lappend row [list xrg${half}_$side 1.41 3.3 VSS ${side}_G$half]
+    }
+    resrow $name $row
+}
+
+# one half of the cross: two source-node wells, each a switching device
+# with its follower, and one pair's degeneration MIMs
+proc cross {name lower upper cdeg} {
+    global pair_w pair_nf fol_w fol_nf
+    foreach w [list $lower $upper] {
+        lassign $w node drain gate follower_gate
+        well $name VDD [list \
+            [list xm_$node nfet_01v8 $pair_w 0.15 $pair_nf $gate $drain $node $node] \
+            [list xf_$node nfet_01v8 $fol_w 0.15 $fol_nf $follower_gate VDD $node $node]]
+    }
+    lassign $cdeg a b
+    mim $name xcdeg1_$a 9.9 9.9 $a $b
+    mim $name xcdeg2_$a 9.9 9.9 $b $a
+}
+
+# tail branches with dummies at both ends, cascodes above
+proc tail_branches {name} {
+    global tail_w tail_nf casc_w casc_nf
+    mos $name xmt_dummy1 nfet_01v8 $tail_w 0.5 $tail_nf VSS VSS VSS VSS
+    foreach k {1 3 4 2} {
+        mos $name xmt$k nfet_01v8 $tail_w 0.5 $tail_nf T_NG T_X$k VSS VSS
+    }
+    mos $name xmt_dummy2 nfet_01v8 $tail_w 0.5 $tail_nf VSS VSS VSS VSS
+    foreach k {1 3 4 2} {
+        mos $name xmc$k nfet_01v8 $casc_w 0.15 $casc_nf T_VBCG S$k T_X$k VSS
+    }
+}
+
+# enable gating, reference, bias legs and filters
+proc tail_bias {name} {
+    mos $name xmpe1 pfet_01v8 4 0.15 1 EN T_ENB VDD VDD
+    mos $name xmne1 nfet_01v8 2 0.15 1 EN T_ENB VSS VSS
+    mos $name xmpe2 pfet_01v8 2 0.15 1 T_ENB T_ENI VDD VDD
+    mos $name xmne2 nfet_01v8 1 0.15 1 T_ENB T_ENI VSS VSS
+    mos $name xmci  nfet_01v8 8 0.15 2 T_VBC IREF T_XI VSS
+    mos $name xmi   nfet_01v8 16 0.5 4 IREF T_XI VSS VSS
+    mos $name xmsn  nfet_01v8 2 0.15 1 T_ENI T_VBC T_VBCG VSS
+    mos $name xmsp  pfet_01v8 4 0.15 1 T_ENB T_VBCG T_VBC VDD
+    mos $name xmso  nfet_01v8 1 0.15 1 T_ENB T_VBCG VSS VSS
+    mos $name xmnp  nfet_01v8 1.6 0.5 1 IREF T_PG VSS VSS
+    mos $name xmpd  pfet_01v8 16 2 2 T_PG T_PG VDD VDD
+    mos $name xmps  pfet_01v8 16 2 2 T_PG VBM VDD VDD
+    mos $name xmpc  pfet_01v8 16 2 2 T_PG T_VBC VDD VDD
+    mos $name xms   nfet_01v8 4.5 4 1 T_VBD T_VBD VSS VSS
+    mos $name xmbc  nfet_01v8 1 0.15 1 T_VBR T_VBR VSS VSS
+    mos $name xmd   nfet_01v8 152 0.5 38 T_NG T_ENB T_ENB VSS
+    mos $name xmpn  pfet_01v8 96 2 12 T_PG NBUF VDD VDD
+    mos $name xmnb  nfet_01v8 8 0.5 2 NBUF NBUF T_NBS VSS
+    mos $name xmnbs nfet_01v8 4 0.15 1 VDD T_NBS VSS VSS
+    mos $name xmpv  pfet_01v8 32 0.5 4 VBS VBS VDD VDD
+    mos $name xmnv  nfet_01v8 1.6 0.5 1 IREF VBS VSS VSS
+    resrow $name {
+        {xrf 0.35 300 T_NG IREF}
+        {xrm 0.35 22 T_VBD VBM}
+        {xrc 0.35 35 T_VBR T_VBC}
+    }
+}
+
+# filter and bias MIMs of the tail
+proc tail_caps {name} {
+    mimarray $name xcf 55 55 4 T_NG VSS
+    mimarray $name xcbc 55 55 4 T_VBC VSS
+    mim $name xcbs 32 32 VBS VDD
+    mim $name xcbm 23 23 VBM VSS
+    mim $name xcbcc 11 11 T_VBC T_ENI
+}
+
+#-----------------------------------------------------------------------
+# Floorplan
+#-----------------------------------------------------------------------
+# I bank at the left, Q bank its mirror in column order at the right,
+# the cross and the tail in the middle.
+set ports {VDD VSS IREF EN B0 B1 B2 VTUNE IPT INT QPT QNT VBM NBUF}
+set plan {
+    vi   4  {varactors vi I}
+    mi  24  {bank_caps mi I IPT INT}
+    bi  40  {bank_switches bi I}
+    x1  12  {cross x1 {S4 QNT QPT IPT} {S1 IPT INT QPT} {S1 S2}}
+    x2  12  {cross x2 {S2 INT IPT QNT} {S3 QPT QNT INT} {S3 S4}}
+    t1  12  {tail_branches t1}
+    t2  32  {tail_bias t2}
+    t3   8  {tail_caps t3}
+    bq  40  {bank_switches bq Q}
+    mq  24  {bank_caps mq Q QPT QNT}
+    vq   4  {varactors vq Q}
+}
+set x 0.0
+foreach {name ntracks body} $plan {
+    column $name $x $ntracks
+    eval $body
+    set x [expr {$col($name,right) + 8.0}]
+}
+
+#-----------------------------------------------------------------------
+# Tracks, rows and ports
+#-----------------------------------------------------------------------
+set top 0.0
+foreach name $col(all) {set top [expr {max($top, $col($name,y))}]}
+set top [expr {$top + 4.0}]
+
+set shared {}
+foreach name $col(all) {
+    foreach net $col($name,nets) {dict lappend shared $net $name}
+}
+set rows {}
+foreach net [dict keys $shared] {
+    if {[llength [dict get $shared $net]] > 1 || $net in $ports} {lappend rows $net}
+}
+set rows [concat [lsort [lmap n $rows {expr {$n in {IPT INT QPT QNT} ? "" : $n}}]] {QNT QPT INT IPT}]
+set rows [lsearch -all -inline -not -exact $rows ""]
+
+set index 0
+foreach net $rows {set row($net) [expr {$top + [incr index] * $row_pitch}]}
+
+foreach name $col(all) {
+    foreach net $col($name,nets) {
+        set tx $col($name,t,$net)
+        set y0 [expr {[tcl::mathfunc::min {*}$col($name,span,$net)] - 0.3}]
+        if {[info exists row($net)]} {
+            set y1 [expr {$row($net) + 0.5}]
+            via via3 $tx $row($net)
+        } else {
+            set y1 [expr {[tcl::mathfunc::max {*}$col($name,span,$net)] + 0.3}]
+        }
+        rect metal3 [expr {$tx - 0.25}] $y0 [expr {$tx + 0.25}] $y1
+        lappend reach($net) $tx
+    }
+}
+
+set index 0
+set left -4.0
+foreach net $rows {
+    set y $row($net)
+    set x1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+    rect metal4 $left [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
+}
+foreach net $ports {
+    set y $row($net)
+    box values [grid $left]um [grid [expr {$y - 0.5}]]um [grid [expr {$left + 1.0}]]um [grid [expr {$y + 0.5}]]um
+    label $net c metal4
+    port make [incr index]
+}
+
+#-----------------------------------------------------------------------
+# Write
+#-----------------------------------------------------------------------
+select top cell
+writeall force
+gds write nesqo_core.gds
+quit -noprompt
