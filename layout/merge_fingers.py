@@ -73,11 +73,11 @@ def split(words):
     return names[:-1], names[-1], [word for word in words[1:] if "=" in word]
 
 
-def expand(name, cell, nets, out):
+def expand(name, cell, nets, out, prefix=True):
     mapping = dict(zip(cell["ports"], nets))
 
     def net(node):
-        return mapping.get(node, f"{name}_{node}")
+        return mapping.get(node, f"{name}_{node}" if prefix else node)
 
     groups = OrderedDict()
     for words in cell["lines"]:
@@ -101,7 +101,7 @@ def expand(name, cell, nets, out):
 
 
 def main(source, target):
-    cells, top = read_netlist(source)
+    cells, _ = read_netlist(source)
     core = cells.pop("nesqo_core")
     out = {"devices": [], "caps": []}
     for words in core["lines"]:
@@ -109,7 +109,7 @@ def main(source, target):
             terminals, model, _ = split(words)
             expand(words[0][1:], cells[model], terminals, out)
         else:
-            expand("top", {"ports": core["ports"], "lines": [words]}, core["ports"], out)
+            expand("top", {"ports": [], "lines": [words]}, [], out, prefix=False)
 
     with open(target, "w") as file:
         file.write("* nesqo_core extracted by Magic, fingers merged per device (layout/merge_fingers.py)\n")
