@@ -16,7 +16,8 @@ set fol_nf      10
 set var_w       216    ;# 16 per side keep the body network off the Q
 set var_nf      54
 set var_count   16
-set band_bits   {1 2 2 4 4 4 4}
+set var_well    VTUNE  ;# each well has its own strap, for a separate bias later
+set band_units  {0 1 1 2 2 2 2}  ;# band bit of each switched unit, binary weights
 set band_sw_w   114    ;# closed-switch Q against the unit MIM
 set band_sw_nf  16
 set tail_w      240    ;# 1.5 mA per branch from the 1:15 mirror
@@ -29,6 +30,7 @@ set casc_nf     30
 #-----------------------------------------------------------------------
 set track_pitch 1.2    ;# metal3 tracks, 0.5 wide
 set row_pitch   2.0    ;# metal4 rows, 1.0 wide
+set tank_pitch  8.0    ;# tank rows apart, for low I/Q coupling skew
 set strap_w     0.26
 set device_gap  2.0
 set dnw_margin  3.0    ;# devices to the deep n-well edge
@@ -371,11 +373,11 @@ proc well {name ring devices} {
 #-----------------------------------------------------------------------
 # varactors of one bank: gates GP and GN, wells strapped one by one
 proc varactors {name side} {
-    global var_w var_nf var_count
+    global var_w var_nf var_count var_well
     foreach half {P N} {
         for {set i 1} {$i <= $var_count} {incr i} {
             mos $name xmv${half}${i}_$side pfet_01v8 $var_w 0.15 $var_nf \
-                ${side}_G$half VTUNE VTUNE VTUNE
+                ${side}_G$half VTUNE VTUNE $var_well
         }
     }
 }
@@ -398,12 +400,11 @@ proc bank_caps {name side tp tn} {
 
 # band switches in one well at VBS, their drivers and bias resistors
 proc bank_switches {name side} {
-    global band_bits band_sw_w band_sw_nf
-    set gate {G0 G1 G1 G2 G2 G2 G2}
+    global band_units band_sw_w band_sw_nf
     set devices {}
     for {set u 1} {$u <= 7} {incr u} {
         lappend devices [list xms${u}_$side nfet_01v8 $band_sw_w 0.15 $band_sw_nf \
-            ${side}_[lindex $gate [expr {$u - 1}]] ${side}_XP$u ${side}_XN$u VBS]
+            ${side}_G[lindex $band_units [expr {$u - 1}]] ${side}_XP$u ${side}_XN$u VBS]
     }
     well $name VDD $devices
     for {set k 0} {$k <= 2} {incr k} {
@@ -530,15 +531,17 @@ set shared {}
 foreach name $col(all) {
     foreach net $col($name,nets) {dict lappend shared $net $name}
 }
+# Tank rows sit on top, spread wide so that their couplings stay small.
+set tanks {QNT QPT INT IPT}
 set rows {}
-foreach net [dict keys $shared] {
+foreach net [lsort [dict keys $shared]] {
+    if {$net in $tanks} continue
     if {[llength [dict get $shared $net]] > 1 || $net in $ports} {lappend rows $net}
 }
-set rows [concat [lsort [lmap n $rows {expr {$n in {IPT INT QPT QNT} ? "" : $n}}]] {QNT QPT INT IPT}]
-set rows [lsearch -all -inline -not -exact $rows ""]
-
-set index 0
-foreach net $rows {set row($net) [expr {$top + [incr index] * $row_pitch}]}
+set y $top
+foreach net $rows {set row($net) [set y [expr {$y + $row_pitch}]]}
+foreach net $tanks {set row($net) [set y [expr {$y + $tank_pitch}]]}
+lappend rows {*}$tanks
 
 foreach name $col(all) {
     foreach net $col($name,nets) {
@@ -555,16 +558,18 @@ foreach name $col(all) {
     }
 }
 
-set index 0
-set left -4.0
+# rows run between their outer tracks; VSS is labelled at the right side
 foreach net $rows {
     set y $row($net)
-    set x1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
-    rect metal4 $left [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
+    set x0($net) [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.5}]
+    set x1($net) [expr {[tcl::mathfunc::max {*}$reach($net)] + 1.5}]
+    rect metal4 $x0($net) [expr {$y - 0.5}] $x1($net) [expr {$y + 0.5}]
 }
+set index 0
 foreach net $ports {
     set y $row($net)
-    box values [grid $left]um [grid [expr {$y - 0.5}]]um [grid [expr {$left + 1.0}]]um [grid [expr {$y + 0.5}]]um
+    set x [expr {$net eq "VSS" ? $x1($net) - 1.0 : $x0($net)}]
+    box values [grid $x]um [grid [expr {$y - 0.5}]]um [grid [expr {$x + 1.0}]]um [grid [expr {$y + 0.5}]]um
     label $net c metal4
     port make [incr index]
 }
