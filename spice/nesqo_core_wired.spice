@@ -11,10 +11,12 @@
 xcore VDD VSS IREF EN B0 B1 B2 VTUNE IPT INT QPT QNT VBM NBUF nesqo_core
 
 * estimated wire loads
-cw_ipt  IPT       VSS 40f
-cw_int  INT       VSS 40f
-cw_qpt  QPT       VSS 40f
-cw_qnt  QNT       VSS 40f
+* Each tank node holds the 80 fF of wiring allowed for the drawn core
+* plus the met3 bottom plate of one fixed MIM (1.2 fF).
+cw_ipt  IPT       VSS 81f
+cw_int  INT       VSS 81f
+cw_qpt  QPT       VSS 81f
+cw_qnt  QNT       VSS 81f
 cw_s1   xcore.s1  VSS 10f
 cw_s2   xcore.s2  VSS 10f
 cw_s3   xcore.s3  VSS 10f
