@@ -9,21 +9,26 @@
 #-----------------------------------------------------------------------
 # Device sizes
 #-----------------------------------------------------------------------
-set pair_w      50     ;# gm for start-up at ss_hot
-set pair_nf     25
-set fol_w       20     ;# coupling m of about 0.35
-set fol_nf      10
+set pair_w      110    ;# loop gain of 2 at ss_hot, band 7
+set pair_nf     55
+set pair_cdeg   12.5   ;# CDEG halves, coupling 0.34 at tt
+set fol_w       44     ;# 0.4 of the pair device
+set fol_nf      22
 set var_w       216    ;# 16 per side keep the body network off the Q
 set var_nf      54
 set var_count   16
 set var_well    VTUNE  ;# each well has its own strap, for a separate bias later
 set band_units  {0 1 1 2 2 2 2}  ;# band bit of each switched unit, binary weights
-set band_sw_w   114    ;# closed-switch Q against the unit MIM
-set band_sw_nf  16
-set tail_w      240    ;# 1.5 mA per branch from the 1:15 mirror
-set tail_nf     60
-set casc_w      120
-set casc_nf     30
+set band_unit   9.77   ;# one LSB about 0.118 pF closed minus open
+set band_sw_w   187    ;# closed-switch Q against the larger unit MIM
+set band_sw_nf  26
+set fix_mim     3.2    ;# fixed tank MIMs cut to widen the span
+set tail_w      300    ;# 1.875 mA per branch from the 1:18.75 mirror
+set tail_nf     75
+set casc_w      152    ;# Rout over 20k at ss_cold
+set casc_nf     38
+set md_w        192    ;# cancels the mirror channel charge
+set md_nf       48
 
 #-----------------------------------------------------------------------
 # Drawing rules
@@ -384,17 +389,18 @@ proc varactors {name side} {
 
 # coupling, fixed and band MIMs of one bank, top plates on the tank
 proc bank_caps {name side tp tn} {
+    global band_unit fix_mim
     foreach half {P N} tank [list $tp $tn] {
         for {set i 1} {$i <= 2} {incr i} {
             mim $name xct${half}${i}_$side 24 24 $tank ${side}_M$half
             mim $name xcg${half}${i}_$side 24 24 ${side}_M$half ${side}_G$half
         }
     }
-    mim $name xcfix1_$side 7.9 7.9 $tp $tn
-    mim $name xcfix2_$side 7.9 7.9 $tn $tp
+    mim $name xcfix1_$side $fix_mim $fix_mim $tp $tn
+    mim $name xcfix2_$side $fix_mim $fix_mim $tn $tp
     for {set u 1} {$u <= 7} {incr u} {
-        mim $name xcp${u}_$side 8.55 8.55 $tp ${side}_XP$u
-        mim $name xcn${u}_$side 8.55 8.55 $tn ${side}_XN$u
+        mim $name xcp${u}_$side $band_unit $band_unit $tp ${side}_XP$u
+        mim $name xcn${u}_$side $band_unit $band_unit $tn ${side}_XN$u
     }
 }
 
@@ -430,7 +436,7 @@ proc bank_switches {name side} {
 # one half of the cross: two source-node wells, each a switching device
 # with its follower, and one pair's degeneration MIMs
 proc cross {name lower upper cdeg} {
-    global pair_w pair_nf fol_w fol_nf
+    global pair_w pair_nf pair_cdeg fol_w fol_nf
     foreach w [list $lower $upper] {
         lassign $w node drain gate follower_gate
         well $name VDD [list \
@@ -438,8 +444,8 @@ proc cross {name lower upper cdeg} {
             [list xf_$node nfet_01v8 $fol_w 0.15 $fol_nf $follower_gate VDD $node $node]]
     }
     lassign $cdeg a b
-    mim $name xcdeg1_$a 9.9 9.9 $a $b
-    mim $name xcdeg2_$a 9.9 9.9 $b $a
+    mim $name xcdeg1_$a $pair_cdeg $pair_cdeg $a $b
+    mim $name xcdeg2_$a $pair_cdeg $pair_cdeg $b $a
 }
 
 # tail branches with dummies at both ends, cascodes above
@@ -457,6 +463,7 @@ proc tail_branches {name} {
 
 # enable gating, reference, bias legs and filters
 proc tail_bias {name} {
+    global md_w md_nf
     mos $name xmpe1 pfet_01v8 4 0.15 1 EN T_ENB VDD VDD
     mos $name xmne1 nfet_01v8 2 0.15 1 EN T_ENB VSS VSS
     mos $name xmpe2 pfet_01v8 2 0.15 1 T_ENB T_ENI VDD VDD
@@ -472,7 +479,7 @@ proc tail_bias {name} {
     mos $name xmpc  pfet_01v8 16 2 2 T_PG T_VBC VDD VDD
     mos $name xms   nfet_01v8 4.5 4 1 T_VBD T_VBD VSS VSS
     mos $name xmbc  nfet_01v8 1 0.15 1 T_VBR T_VBR VSS VSS
-    mos $name xmd   nfet_01v8 152 0.5 38 T_NG T_ENB T_ENB VSS
+    mos $name xmd   nfet_01v8 $md_w 0.5 $md_nf T_NG T_ENB T_ENB VSS
     mos $name xmpn  pfet_01v8 96 2 12 T_PG NBUF VDD VDD
     mos $name xmnb  nfet_01v8 8 0.5 2 NBUF NBUF T_NBS VSS
     mos $name xmnbs nfet_01v8 4 0.15 1 VDD T_NBS VSS VSS
