@@ -148,6 +148,12 @@ proc column {name x ntracks} {
     set col($name,y) 0.0
 }
 
+# Tank tracks are taken first, in the order of the cross alone, so that
+# a source node or VDD keeps each I track off its Q neighbour.
+proc reserve {name nets} {
+    foreach net $nets {track $name $net}
+}
+
 proc track {name net} {
     global col track_pitch
     if {![info exists col($name,t,$net)]} {
@@ -448,15 +454,16 @@ proc cross {name lower upper cdeg} {
     mim $name xcdeg2_$a $pair_cdeg $pair_cdeg $b $a
 }
 
-# tail branches with dummies at both ends, cascodes above
-proc tail_branches {name} {
+# one half of the tail below its cross column: the branches of that
+# column's two source nodes, dummies at both ends, cascodes above
+proc tail_half {name branches} {
     global tail_w tail_nf casc_w casc_nf
-    mos $name xmt_dummy1 nfet_01v8 $tail_w 0.5 $tail_nf VSS VSS VSS VSS
-    foreach k {1 3 4 2} {
+    mos $name xmt_dummy1_$name nfet_01v8 $tail_w 0.5 $tail_nf VSS VSS VSS VSS
+    foreach k $branches {
         mos $name xmt$k nfet_01v8 $tail_w 0.5 $tail_nf T_NG T_X$k VSS VSS
     }
-    mos $name xmt_dummy2 nfet_01v8 $tail_w 0.5 $tail_nf VSS VSS VSS VSS
-    foreach k {1 3 4 2} {
+    mos $name xmt_dummy2_$name nfet_01v8 $tail_w 0.5 $tail_nf VSS VSS VSS VSS
+    foreach k $branches {
         mos $name xmc$k nfet_01v8 $casc_w 0.15 $casc_nf T_VBCG S$k T_X$k VSS
     }
 }
@@ -505,15 +512,15 @@ proc tail_caps {name} {
 # Floorplan
 #-----------------------------------------------------------------------
 # I bank at the left, Q bank its mirror in column order at the right,
-# the cross and the tail in the middle.
+# the cross and the tail bias in the middle. Each cross column stands on
+# the tail half that feeds its two source nodes, so S1..S4 stay short.
 set ports {VDD VSS IREF EN B0 B1 B2 VTUNE IPT INT QPT QNT VBM NBUF}
 set plan {
     vi   4  {varactors vi I}
     mi  24  {bank_caps mi I IPT INT}
     bi  40  {bank_switches bi I}
-    x1  12  {cross x1 {S4 QNT QPT IPT} {S1 IPT INT QPT} {S1 S2}}
-    x2  12  {cross x2 {S2 INT IPT QNT} {S3 QPT QNT INT} {S3 S4}}
-    t1  12  {tail_branches t1}
+    x1  18  {reserve x1 {QNT QPT S4 IPT VDD INT S1}; tail_half x1 {4 1}; cross x1 {S4 QNT QPT IPT} {S1 IPT INT QPT} {S1 S2}}
+    x2  18  {reserve x2 {IPT INT S2 QNT VDD QPT S3}; tail_half x2 {2 3}; cross x2 {S2 INT IPT QNT} {S3 QPT QNT INT} {S3 S4}}
     t2  32  {tail_bias t2}
     t3   8  {tail_caps t3}
     bq  40  {bank_switches bq Q}
