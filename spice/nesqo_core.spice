@@ -36,19 +36,4 @@ xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
 xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
 xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
 
-* estimated wire loads
-* Schematic view only. The follower gates cross between the cores, so
-* those tank nets carry the longest runs. Each tank node holds the 80 fF
-* of wiring allowed for the drawn core plus the met3 bottom plate of one
-* fixed MIM (1.2 fF). Every other MIM faces the tank with its top plate.
-cw_ipt  IPT  VSS 81f
-cw_int  INT  VSS 81f
-cw_qpt  QPT  VSS 81f
-cw_qnt  QNT  VSS 81f
-cw_s1   S1   VSS 10f
-cw_s2   S2   VSS 10f
-cw_s3   S3   VSS 10f
-cw_s4   S4   VSS 10f
-cw_vbs  VBS  VSS 20f
-cw_vbm  VBM  VSS 20f
 .ends nesqo_core
