@@ -88,7 +88,7 @@ test: pydeps
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || { echo "$(PYTHON) lacks pytest: pip install pytest"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; \

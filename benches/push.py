@@ -36,7 +36,7 @@ for index, vdd in enumerate(supplies):
     path = sim.write_deck(
         corner.folder / f"{name}.sp", f"nesqo pushing at VDD {vdd:.4f} V",
         corner.includes(), params, ["vvt vt_drv 0 {vtune}"],
-        ["save v(ip) v(in)", f"tran 2p {sim.number(stop)} 0 2p"]
+        ["save v(ip) v(in)", f"tran 2p {sim.number(stop)} 0 4p"]
         + sim.wrdata(f"{name}.txt", ["v(ip)", "v(in)"]))
     jobs.append(sim.Job([path], (f"{name}.txt",)))
 

@@ -253,3 +253,64 @@ The stress bench read 1.924 V at tt and 1.89 V across the buffer's EN inverter
 NMOS. The EN pin edge kicks ENB through the inverter's gate-drain capacitance,
 34 mV above VDD, because ENB carries only two small gates. A 65 fF MIM on ENB
 in ``nesqo_buf`` holds the kick down.
+
+28. A band change kicked the band MIMs past 1.95 V
+--------------------------------------------------
+
+The stress bench, now run as one sequence of EN and band changes, read
+2.029 V at ff_cold across a band MIM (``xband_i.xcp2``) 0.9 ns after band 7
+changed to band 4. The opening switch's falling gate pulls its floating switch
+nodes down through Cgs and Cgd, to 0.38 V, and the VBS rail dipped from 0.83 to
+0.60 V with them, while the tank peaked at 2.41 V. The VBS diode MPV went from
+32 to 512 um, which holds the rail and lowers Vsg, and the worst pair at
+ff_cold fell to 1.927 V, a band driver's drain at the same edge (stress runs
+with ``--out`` at ff_cold: 2.029, 1.947 at 128 um, 1.927 at 512 um).
+
+29. Drawn devices 30 times too tall
+-----------------------------------
+
+The first layout passed W to the kit generator, whose ``w`` is the width of one
+finger. The script now passes W/nf.
+
+30. Layout connections off by microns
+-------------------------------------
+
+The generated cells carry a ``checkpaint`` layer that skewed the placement
+offsets read back from them. The script ignores it when it reads a cell's box.
+
+31. Gates shorted to the body
+-----------------------------
+
+Short devices get gate contacts above and below the fingers, and the metal1
+strip that ties their sources to the guard ran over the lower ones. Tied
+devices now take gate contacts on top only.
+
+32. Band switch vias without cuts
+---------------------------------
+
+Via edges rounded separately came out 0.255 um wide, so Magic wrote no cut.
+Via centres now snap to the grid first.
+
+33. Metal2 too close at 1 um fingers
+------------------------------------
+
+Body straps and the finger straps of 1 um fingers were 0.44 um apart. The body
+strap now sits 0.3 um below the guard, straps are 0.26 um wide, and short
+fingers take their vias at the finger ends.
+
+34. Adjacent tank tracks
+------------------------
+
+With the tail placed first, its nets took tracks first and INT ended beside QNT,
+36 fF from each of IPT and INT to QNT. Tank tracks are now reserved first, in
+the cross's order, and the I to Q coupling is 0.4 to 1.8 fF per pair.
+
+35. Substrate capacitance on one internal net (open)
+----------------------------------------------------
+
+Magic's hierarchical netlist writes the top cell's substrate capacitance, about
+3.7 pF, onto one isolated p-well net instead of VSS: S1 in the first drawing,
+VBS in the present one. ``layout/merge_fingers.py`` keeps it where Magic put
+it, so ``core.p_mw`` is measured with 3.7 pF on VBS (moving those capacitors to
+VSS in a scratch run gave 13.72 mW against 14.26). Taking the capacitors from a
+flat extraction is the fix, not done yet.

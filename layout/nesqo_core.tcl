@@ -490,7 +490,7 @@ proc tail_bias {name} {
     mos $name xmpn  pfet_01v8 96 2 12 T_PG NBUF VDD VDD
     mos $name xmnb  nfet_01v8 8 0.5 2 NBUF NBUF T_NBS VSS
     mos $name xmnbs nfet_01v8 4 0.15 1 VDD T_NBS VSS VSS
-    mos $name xmpv  pfet_01v8 32 0.5 4 VBS VBS VDD VDD
+    mos $name xmpv  pfet_01v8 512 0.5 64 VBS VBS VDD VDD
     mos $name xmnv  nfet_01v8 1.6 0.5 1 IREF VBS VSS VSS
     resrow $name {
         {xrf 0.35 300 T_NG IREF}

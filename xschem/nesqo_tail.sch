@@ -556,9 +556,9 @@ C {devices/lab_pin.sym} 1700 1830 0 1 {name=l225 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 1800 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {copies the buffer enable switch} 1620 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MPV
-W=32
+W=512
 L=0.5
-nf=4
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -574,7 +574,8 @@ C {devices/lab_pin.sym} 20 2190 0 1 {name=l228 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} -20 2160 0 0 {name=l229 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 20 2160 0 1 {name=l230 sig_type=std_logic lab=VDD}
 T {VBS one Vsg below VDD, so a closed band switch} -60 2220 0 0 0.15 0.15 {}
-T {keeps its overdrive at any supply} -60 2250 0 0 0.15 0.15 {}
+T {keeps its overdrive at any supply. W 512 um holds VBS
+when a band change kicks the switch nodes (failure 28)} -60 2250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2160 0 0 {name=MNV
 W=1.6
 L=0.5

@@ -31,7 +31,7 @@ The figure shows one tank side per inductor half and the follower wiring.
    M1 d=IPT g=INT s=S1    M2 d=INT g=IPT s=S2    M3 d=QPT g=QNT s=S3    M4 d=QNT g=QPT s=S4
           S1 ──CDEG── S2                                 S3 ──CDEG── S4
    F1 g=QPT s=S1  F2 g=QNT s=S2                   F3 g=INT s=S3  F4 g=IPT s=S4  (drains at VDD)
-          T1           T2   ◄── nesqo_tail: 4 cascoded 1.5 mA branches, EN ──►   T3           T4
+          T1           T2   ◄── nesqo_tail: 4 cascoded 1.9 mA branches, EN ──►   T3           T4
    IPT, INT ─► nesqo_buf ─► IP, IN ─► mixer_lo     QPT, QNT ─► nesqo_buf ─► QP, QN ─► mixer_lo
 ```
 
@@ -42,13 +42,13 @@ above them are hand-written SPICE in `spice/`.
 
 | Cell | View | Content |
 |------|------|---------|
-| `nesqo_pair` | xschem | M1 and M2 nfet_01v8 (W 50 um, L 0.15 um), bodies at their own sources, CDEG cap_mim_m3_1 of 0.4 pF |
-| `nesqo_follower` | xschem | one nfet_01v8 (W 20 um), drain at VDD, body at source |
+| `nesqo_pair` | xschem | M1 and M2 nfet_01v8 (W 110 um, L 0.15 um), bodies at their own sources, CDEG as two anti-parallel cap_mim_m3_1 halves of 0.32 pF |
+| `nesqo_follower` | xschem | one nfet_01v8 (W 44 um), drain at VDD, body at source |
 | `nesqo_var` | xschem | inversion-mode pfet_01v8 varactors (S = D = B = VTUNE), gates at VSS through poly, two series MIMs with the midpoint at VBM |
-| `nesqo_band` | xschem | three binary MIM bits, differential nfet_01v8 switches with body at VBS, gate drivers on VDD |
-| `nesqo_tail` | xschem | cascoded 1:15 mirror into T1 to T4, RC filter on the mirror gate, EN gating, always-on VBM and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
-| `nesqo_buf` | xschem | CML pair, MIM-coupled inputs biased from VBM, poly loads, 1.2 mA tail gated by EN |
-| `nesqo_core` | SPICE | both pairs, four followers, tail, varactors, band banks, fixed tank MIMs, estimated wire loads |
+| `nesqo_band` | xschem | three binary bits of 9.77 um MIM units with their top plates on the tank, differential nfet_01v8 switches (W 187 um) with body at VBS, gate drivers on VDD |
+| `nesqo_tail` | xschem | cascoded mirror into T1 to T4 of 1.875 mA each, RC filter on the mirror gate, EN gating, always-on VBM and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
+| `nesqo_buf` | xschem | CML pair, MIM-coupled inputs biased from VBM, poly loads, 1.2 mA tail gated by EN, 65 fF on the EN inverter's output against the EN edge's kick |
+| `nesqo_core` | SPICE | both pairs, four followers, tail, varactors, band banks, fixed tank MIMs (the drawn block), and estimated wire loads of 81 fF per tank node |
 | `nesqo` | SPICE | the IP: core, four inductor halves and two buffers |
 | `ind_q10` | SPICE model | 2.0 nH tank half with series R for Q = 10 at 2.44 GHz and met5's tc1 |
 | `mixer_lo` | SPICE model | next stage: a Gilbert mixer's LO port, two nfet_01v8 pairs on 0.25 mA tails, poly loads, 30 fF per pin |
