@@ -213,8 +213,10 @@ from its layout.
    * - RV3
      - Stress ran ss_cold only at 1.71 V, and read 1.932 V at 1.89 V.
      - erodes stress
-     - ``stress`` runs the corner's supply and vdd_max. The buffer's EN
-       inverter, the worst device, gets 65 fF on ENB (failure 27).
+     - ``stress`` runs the corner's supply and vdd_max in one sequence of EN
+       and band changes. The buffer's EN inverter gets 65 fF on ENB (failure
+       27), and the VBS diode is 512 um wide against the band-change kick
+       (failure 28). The 50 mV aim is not met (listed).
      - ``stress`` at both supplies of every corner.
    * - RV4
      - Windows inside the start-up: tune at 24 ns, ripple at 29 ns, pn at a
@@ -283,8 +285,11 @@ from its layout.
      - blocks CI
      - ``layout/merge_fingers.py`` merges each device's fingers back into
        one instance and keeps every capacitor, as ``extracted`` of the core.
-     - ``signoff/nesqo_core.toml`` matches it against the schematic. The
-       timed extracted osc waits for the core in ``signoff/nesqo.toml``.
+     - ``signoff/nesqo_core.toml`` matches it against the schematic (245
+       devices, 21,224 capacitors, against 5,108 devices in Magic's own
+       netlist). Its ``core`` run at tt took 53 s on one core against 21 s
+       for the schematic, so the whole-circuit benches still run the
+       schematic core (listed).
    * - RP2
      - A patch to the schematic alone misses once the core is drawn.
      - no fault caught
@@ -295,12 +300,14 @@ from its layout.
      - No tank net mirrors its partner in the cross.
      - false imbalance
      - Judge each core's differential tank capacitance.
-     - Not built yet; listed under ``tank-balance``.
+     - Not built yet; listed under ``tank-balance``. A rough reading of the
+       merged extraction gave 293.6 fF for I against 299.7 fF for Q, over the
+       2 fF budget, so the floorplan needs balanced crossings as well.
    * - RP5
      - Schematic power leaves CI once the core is simulated from its layout.
      - a bound unchecked
-     - The wire loads live in ``spice/nesqo_core_wired.spice``, which LVS
-       does not read, and ``osc`` keeps the wired schematic while the core
-       stays schematic in ``signoff/nesqo.toml``.
+     - The wire loads live in ``spice/nesqo.spice``, which LVS does not
+       read, and ``osc`` keeps the wired schematic while the core stays
+       schematic in ``signoff/nesqo.toml``.
      - ``osc`` row ``power`` at tt; the own bench waits for the extracted
        core in ``signoff/nesqo.toml``.

@@ -68,72 +68,111 @@ The IP has the pins below.
 
 ## 4. Results
 
-The figures below come from one `signoff run signoff/nesqo.toml` of the schematic (leaf
-cells from xschem, estimated wire loads, no layout), at the four corners of the limits
-file. Phase noise is an estimate, from the impulse sensitivity function and `.noise`
-densities at the DC operating point. Rows marked open are on the pending list.
+The figures below come from one `.ci/run` on a clean clone of this tree's last design
+commit, on this 8-core machine: `signoff run signoff/nesqo.toml` on the schematic
+(leaf cells from xschem, estimated wire loads of 81 fF per tank node, the core not yet
+simulated from its layout) at the four corners of the limits file. Phase noise is an
+estimate, from the impulse sensitivity function and `.noise` densities at the DC
+operating point. Rows marked open are on the pending list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |--------|-------|----|--------|---------|---------|--------|
-| LO swing lo_vpp (V) | at least 0.6 | 1.228 | 1.159 | 1.339 | 1.173 | met |
-| Supply power (mW) | at most 20, tt | 15.46 | | | | met |
-| Lowest frequency (GHz) | at most 2.36 | 2.215 | 2.150 | 2.093 | 2.334 | met |
-| Highest frequency (GHz) | at least 2.52 | 2.651 | 2.537 | 2.541 | 2.769 | met |
-| Smallest band overlap (MHz) | at least 0 | 34.5 | 39.9 | 51.2 | 27.2 | met |
-| Start-up, EN to 90 % (ns) | at most 100 | 15.1 | 27.8 | 18.9 | 10.3 | met |
-| Q lead at 100 ns (degrees) | 87.5 to 92.5 | 90.00 | 90.00 | 90.00 | 90.00 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -119.6 | -117.3 | -116.1 | -116.9 | met |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -98.5 | -89.9 | -83.4 | -85.5 | missed at ss_cold |
-| Supply pushing (MHz/V) | at most 20 | 0.37 | 0.51 | 0.13 | 0.15 | met |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 7.6 | 21.6 | 20.6 | 7.4 | open |
-| Largest terminal-pair voltage (V) | at most 1.95 | 1.836 | 1.750 | 1.760 | 1.922 | met |
+| LO swing lo_vpp (V) | at least 0.6 | 1.287 | 1.242 | 1.408 | 1.206 | met |
+| Supply power (mW) | at most 20, tt | 18.10 | | | | met |
+| Lowest frequency (GHz) | at most 2.36 | 2.180 | 2.105 | 2.065 | 2.275 | met |
+| Highest frequency (GHz) | at least 2.52 | 2.666 | 2.577 | 2.580 | 2.762 | met |
+| Margin under 2.36 GHz (%) | aim 1.5 | 8.25 | 12.12 | 14.29 | 3.75 | met |
+| Margin over 2.52 GHz (%) | aim 1.5 | 5.78 | 2.27 | 2.39 | 9.58 | met |
+| Smallest band overlap (MHz) | at least 0 | 29.5 | 37.3 | 41.9 | 19.3 | met |
+| Smallest Kvco (MHz/V, own row) | at least 5 | 34.7 | 46.7 | -11.4 | 9.1 | open |
+| Start-up, band 4, EN to 90 % (ns) | at most 100 | 10.5 | 15.6 | 14.4 | 8.5 | met |
+| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 11.8 | 22.3 | 16.4 | 8.9 | met |
+| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 90.00 | 90.00 | 90.00 | 90.00 | met |
+| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 89.97 | 89.95 | 89.96 | 89.98 | met |
+| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 0.96 | 0.87 | 1.03 | 0.61 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -112.4 | -115.3 | -112.7 | -116.2 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -79.1 | -84.0 | -78.9 | -84.3 | missed |
+| Supply pushing (MHz/V) | at most 20 | 0.57 | 0.32 | 0.89 | 0.48 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 10.0 | 32.0 | 35.2 | 9.0 | open |
+| First ripple sideband (dBc, transistors) | | -48.0 | -37.9 | -37.1 | -48.9 | |
+| Largest terminal-pair voltage (V) | at most 1.95 | 1.924 | 1.921 | 1.929 | 1.927 | met |
 
-The mismatch rows ran 20 fixed-seed samples at tt. The quadrature error stayed within
-0.02 to 1.12 degrees (limit 2.5), Q led I by 88.88 to 90.98 degrees at 100 ns, and
-start-up took 12.8 to 14.9 ns. The 2.44 GHz setting found by `push` and `pn` is band 3 at
-VTUNE 0.580 V at tt, band 1 at 0.477 V at ss_hot, band 1 at 0.719 V at ss_cold and band 5
-at 0.805 V at ff_cold. The ripple bench gives a first sideband of -50.4 dBc at tt and
--41.3 dBc at ss_hot from the transistors, while the specification's ripple row judges
-the model, which is not built yet. `tune` prints `monotonic = 0` at ss_cold, where the
-varactor folds back near VTUNE 0.2 V. The real-number model, the control logic and its
+The mismatch rows ran 20 fixed-seed samples at tt. The quadrature error stayed at or
+under 0.97 degrees (limit 2.5), Q led I by no less than 89.03 degrees at 100 ns, and
+start-up took at most 10.96 ns. The quadrature error moves by 6.1 to 10.3 degrees per
+1 % of Q-to-I inductance (`skew`, `deg_per_pct`). The 2.44 GHz setting found by `push`
+and `pn` is band 2 at VTUNE 0.931 V at tt, band 1 at 0.673 V at ss_hot, band 1 at
+0.797 V at ss_cold and band 4 at 0.807 V at ff_cold. The wider pair and the 7.5 mA core
+that raised the start-up loop gain at ss_hot band 7 from 1.29 to 2.04 cost phase
+noise, from -119.6 to -112.4 dBc/Hz at tt. The varactor still folds near VTUNE 0.2 V
+at ss_cold, and pushing at 16 MHz misses its own row at the slow corners; both are on
+the pending list with their causes. The real-number model, the control logic and its
 flow are not built yet, so their rows are open.
 
-One corner of each bench took the times below on one core of this machine (tt, schematic).
+The same run spent the bench times below, each bench's runs summed over the four
+corners (one ngspice process per run, so wall time is CPU time).
 
-| Bench | Runs | Time |
-|-------|------|------|
-| osc | one 80 ns transient | 22 s |
-| tune | 64 transients of 35 ns | 10 min |
-| startup | one 200 ns transient, and 20 more for mismatch | 1 min each |
-| push | band and VTUNE search, then five 123 ns transients | 5 min |
-| pn | search, 9 injection runs, 24 noise and AC runs, two at a time | 4 min |
-| stress | six 120 ns transients | 3.3 min |
-| ripple | one 160 ns transient | 45 s |
+| Bench | Runs at each corner | Time, four corners | Longest corner |
+|-------|---------------------|--------------------|----------------|
+| osc | one 80 ns transient | 1.5 min | 0.4 min |
+| tune | 24 transients of 45 ns (90 ns where a point has not settled) | 22.0 min | 6.4 min |
+| startup | one 125 ns transient, and 20 samples at tt | 2.0 + 10.1 min | 0.5 min |
+| startup_edge | two 125 ns transients | 4.4 min | 1.2 min |
+| skew | one 80 ns transient | 1.8 min | 0.5 min |
+| push | band and VTUNE search, five 123 ns transients, one 185 ns ripple run | 21.3 min | 6.2 min |
+| pn | search, 10 injection runs, noise and AC runs | 26.2 min | 7.9 min |
+| stress | one 195 ns sequence at each of the corner's supply and vdd_max | 6.5 min | 1.9 min |
 
-A whole `signoff run` took 20 to 30 minutes on 8 cores, about 230 CPU-minutes in all.
+The whole `.ci/run` took 14.8 minutes of wall time and 96.5 CPU-minutes, of which
+`signoff/nesqo_core.toml` (DRC, LVS, extraction and the core bench) took about 3
+minutes. It was not run on a 2-core machine.
 
-## 5. Use
+## 5. Drawn core
 
-The build needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 with NumPy
-and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list.
+`layout/nesqo_core.tcl` draws `nesqo_core` in one Magic batch script from the kit's
+device generators, with every wire drawn by the script. Each source node (S1 to S4)
+has its own deep n-well holding its switching device and follower, in a cross of S1 S3
+over S4 S2, with the tail split in two halves under the cross and dummies at both
+ends. The I and Q banks sit on either side in mirrored column order, and every MIM has
+its top plate on the tank. `layout/merge_fingers.py` turns Magic's extraction, in which
+every finger is a device, back into one instance per device with every capacitor
+kept, and that netlist is the one that `signoff/nesqo_core.toml` judges and
+simulates. The last `signoff run signoff/nesqo_core.toml` gave SIGNOFF PASS: no DRC
+error in the KLayout deck or in Magic, an LVS match of 235 devices and 14 ports, and
+14.26 mW of core power at tt from the extracted core with its inductor models. The
+whole circuit's benches still simulate the schematic core, because one extracted core
+run took 2.5 times the schematic's CPU time; the pending list carries that rule.
+
+## 6. Use
+
+The build needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, netgen,
+KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool.
+Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 ```
 make osc            # the whole oscillator at tt, printing its figures
-make check          # netlists, pytest, signoff run on each configuration, pending list
+make check          # netlists, layout, pytest, signoff run on each configuration, pending list
 ```
 
-`make tune`, `make startup`, `make push`, `make pn` and `make stress` run one bench, and
-`CORNER=ss_hot` picks another corner. CI runs `.ci/run`, which installs what it uses and
-calls `make check`.
+`make tune`, `make startup`, `make startup_edge`, `make skew`, `make push`, `make pn` and
+`make stress` run one bench, `CORNER=ss_hot` picks another corner and `SAMPLES=20` adds
+the mismatch samples where a row asks for them. `make layout` builds the drawn core,
+its LVS schematic and the merged extraction in `build/layout/`. The Makefile puts this
+tree on `PYTHONPATH` for the bench scripts and stops with a message when NumPy or pytest
+is missing. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
-## 6. Verification
+## 7. Verification
 
 The benches are plain ngspice decks (`benches/*.sp`) or Python command benches
 (`benches/*.py`) that write their own decks around the corner's models. Their
-measurements are product code in `nesqo/`, with known-answer tests in `tests/`. The
-limits are the specification's, in `signoff/nesqo.limits.toml`, and `signoff/nesqo.toml`
-adds the cells and benches. Rows not met yet, and parts not built yet, are listed in
+measurements are product code in `nesqo/`, with known-answer tests in `tests/`. Every
+measurement window starts after a settle test, amplitude and frequency within 0.5 %
+over 10 ns, and a run that does not settle fails. The start-up noise of `startup`,
+`startup_edge` and their samples is sized at each corner from the `.noise` density of
+the four tank nodes (`benches/startup_noise.ngs`). The limits are the specification's,
+in `signoff/nesqo.limits.toml` and `signoff/nesqo_core.limits.toml`, and
+`signoff/nesqo.toml` and `signoff/nesqo_core.toml` add the cells, benches and rows of
+the project's own. Rows not met yet, and parts not built yet, are listed in
 `signoff/pending`. Design failures met while building are in `doc/failures.rst`, and the
 review findings with the runs that cover them are in `doc/design_review.rst`.
