@@ -218,3 +218,22 @@ def test_find_setting_run_count(target):
 
     sim.find_setting(simulate, target=target)
     assert len(points) <= 8
+
+
+# ----------------------------------------------------------------------
+# PWL text
+# ----------------------------------------------------------------------
+
+def test_pwl_folds_rows():
+    points = [(k * 1e-9, 0.1 * k) for k in range(8)]
+    text = sim.pwl(points)
+    assert text.startswith("pwl(0 0 1e-09 0.1") and text.endswith("7e-09 0.7)")
+    assert text.count("\n+ ") == 1
+    assert len(text.replace("pwl(", "").replace(")", "").replace("\n+", "").split()) == 16
+
+
+def test_pwl_refuses_bad_times():
+    with pytest.raises(ValueError):
+        sim.pwl([(0.0, 1.0)])
+    with pytest.raises(ValueError):
+        sim.pwl([(0.0, 1.0), (2e-9, 0.0), (1e-9, 1.0)])
