@@ -76,10 +76,10 @@ build/layout/nesqo_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/nesqo_
 
 build/layout/nesqo_core_magic.spice: build/layout/nesqo_core.gds layout/extract.tcl
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl >extract.log 2>&1
-	@test -s $@ || { echo "Magic wrote no netlist, see build/layout/extract.log"; exit 1; }
+	@test -s $@ && test -s build/layout/nesqo_core_flat.spice || { echo "Magic wrote no netlist, see build/layout/extract.log"; exit 1; }
 
 build/layout/nesqo_core_merged.spice: build/layout/nesqo_core_magic.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< $@
+	$(PYTHON) layout/merge_fingers.py $< build/layout/nesqo_core_flat.spice $@
 
 #-----------------------------------------------------------------------
 # Tests and sign-off

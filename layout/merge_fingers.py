@@ -3,7 +3,8 @@
 #-----------------------------------------------------------------------
 """Flatten Magic's hierarchical netlist of the drawn core and merge the
 fingers of each generated MOS back into one instance (nf, total W, summed
-junction areas and perimeters). Every capacitor is kept."""
+junction areas and perimeters). The capacitors are those of Magic's flat
+netlist, which sums them per pair of nets; every one is kept."""
 
 import re
 import sys
@@ -91,16 +92,44 @@ def expand(name, cell, nets, out, prefix=True):
                 groups.setdefault(key, []).append([drain, gate, source, body, model] + params)
             else:
                 out["devices"].append(" ".join([f"X{name}_{words[0][1:]}"] + terminals + [model] + params))
-        elif kind == "C":
-            a, b = net(words[1]), net(words[2])
-            if a != b:
-                out["caps"].append((a, b, words[3]))
     for index, fingers in enumerate(groups.values()):
         suffix = "" if len(groups) == 1 else f"_{index}"
         out["devices"].append(merge_mos(name + suffix, fingers))
 
 
-def main(source, target):
+def flat_capacitors(path):
+    _, top = read_netlist(path)
+    return [(words[1], words[2], words[3]) for words in top
+            if words[0][0].upper() == "C" and words[1] != words[2]]
+
+
+def in_well(devices, well):
+    """Nets of the MOS devices whose body is the isolated p-well."""
+    nets = set()
+    for line in devices:
+        words = line.split()
+        if MOS.match(words[5]) and words[4] == well:
+            nets.update(words[1:4])
+    return nets
+
+
+def substrate_to_ground(caps, devices, well="VBS", ground="VSS"):
+    """Magic writes every net's substrate capacitance to the VBS well (failure
+    35). Only the nets of the devices in that well face it; for the rest it
+    is substrate, which the taps hold at VSS."""
+    inside = in_well(devices, well)
+    moved = []
+    for a, b, value in caps:
+        if well in (a, b):
+            other = b if a == well else a
+            if other not in inside:
+                a, b = other, ground
+        if a != b:
+            moved.append((a, b, value))
+    return moved
+
+
+def main(source, flat, target):
     cells, _ = read_netlist(source)
     core = cells.pop("nesqo_core")
     out = {"devices": [], "caps": []}
@@ -110,6 +139,7 @@ def main(source, target):
             expand(words[0][1:], cells[model], terminals, out)
         else:
             expand("top", {"ports": [], "lines": [words]}, [], out, prefix=False)
+    out["caps"] = substrate_to_ground(flat_capacitors(flat), out["devices"])
 
     with open(target, "w") as file:
         file.write("* nesqo_core extracted by Magic, fingers merged per device (layout/merge_fingers.py)\n")
@@ -122,4 +152,4 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

@@ -569,6 +569,7 @@ foreach name $col(all) {
         }
         rect metal3 [expr {$tx - 0.25}] $y0 [expr {$tx + 0.25}] $y1
         lappend reach($net) $tx
+        set spot($net) [list $tx [expr {$y0 + 0.5}]]
     }
 }
 
@@ -586,6 +587,13 @@ foreach net $ports {
     box values [grid $x]um [grid [expr {$y - 0.5}]]um [grid [expr {$x + 1.0}]]um [grid [expr {$y + 0.5}]]um
     label $net c metal4
     port make [incr index]
+}
+
+# inner nets that benches probe, labelled but not ports
+foreach net {S1 S2 S3 S4 VBS} {
+    lassign $spot($net) x y
+    box values [grid [expr {$x - 0.25}]]um [grid [expr {$y - 0.25}]]um [grid [expr {$x + 0.25}]]um [grid [expr {$y + 0.25}]]um
+    label $net c metal3
 }
 
 #-----------------------------------------------------------------------
