@@ -13,7 +13,7 @@ SAMPLES   ?= 0
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress blocks layout test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress blocks layout layout-plot test check clean
 
 all: netlist
 
@@ -77,6 +77,10 @@ build/layout/nesqo_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/nesqo_
 build/layout/nesqo_core_magic.spice: build/layout/nesqo_core.gds layout/extract.tcl
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl >extract.log 2>&1
 	@test -s $@ && test -s build/layout/nesqo_core_flat.spice || { echo "Magic wrote no netlist, see build/layout/extract.log"; exit 1; }
+
+# doc/layout.png is committed; this target is its generator
+layout-plot: build/layout/nesqo_core.gds layout/plot.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py $< doc/layout.png
 
 build/layout/nesqo_core_merged.spice: build/layout/nesqo_core_magic.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< build/layout/nesqo_core_flat.spice $@
