@@ -8,7 +8,6 @@ import numpy as np
 from nesqo import MeasurementError, figures, measure, sim, wave
 
 SUPPLIES = 5
-EN_EDGE = 1e-9
 SETTLED = 40e-9
 CYCLES = 200
 TARGET = 2.44e9
@@ -26,13 +25,13 @@ setting = sim.find_setting(lambda points: sim.oscillator_frequencies(corner, sea
 print(f"setting: band {setting.band}, VTUNE {setting.vtune:.4f} V, {setting.frequency / 1e9:.5f} GHz")
 
 # one maximum step and start time for every supply
-start = EN_EDGE + SETTLED
+start = sim.EN_EDGE + SETTLED
 stop = start + CYCLES / TARGET
 supplies = np.linspace(vdd_min, vdd_max, SUPPLIES)
 jobs = []
 for index, vdd in enumerate(supplies):
     name = f"push_{index}"
-    params = {"vdd": vdd, "ten": EN_EDGE, **sim.band_bits(setting.band), "vtune": setting.vtune, "sig": 0}
+    params = {"vdd": vdd, "ten": sim.EN_EDGE, **sim.band_bits(setting.band), "vtune": setting.vtune, "sig": 0}
     path = sim.write_deck(
         corner.folder / f"{name}.sp", f"nesqo pushing at VDD {vdd:.4f} V",
         corner.includes(), params, ["vvt vt_drv 0 {vtune}"],
@@ -43,7 +42,7 @@ for index, vdd in enumerate(supplies):
 # 20 mVpp square ripple from the start, so the fit sees its periodic response
 half = 0.5 / RIPPLE_HZ
 low, high = corner.vdd - RIPPLE_V / 2, corner.vdd + RIPPLE_V / 2
-params = {"ten": EN_EDGE, **sim.band_bits(setting.band), "vtune": setting.vtune, "sig": 0}
+params = {"ten": sim.EN_EDGE, **sim.band_bits(setting.band), "vtune": setting.vtune, "sig": 0}
 path = sim.write_deck(
     corner.folder / "ripple.sp", "nesqo ripple: 20 mVpp, 16 MHz square on VDD",
     corner.includes(), params, ["vvt vt_drv 0 {vtune}"],
@@ -58,13 +57,13 @@ frequencies = []
 for index, vdd in enumerate(supplies):
     data = wave.read(corner.folder / f"push_{index}.txt")
     lo = data["v(ip)"] - data["v(in)"]
-    settled = measure.settle_time(data["time"], lo, EN_EDGE, stop)
+    settled = measure.settle_time(data["time"], lo, sim.EN_EDGE, stop)
     if settled + measure.SETTLE_SPAN > start:
         raise MeasurementError(f"push: VDD {vdd:.4f} V settles at {settled * 1e9:.1f} ns, after the window's "
                                f"start at {start * 1e9:.1f} ns less the {measure.SETTLE_SPAN * 1e9:g} ns test")
     frequency = measure.frequency(data["time"], lo, start, stop)
     frequencies.append(frequency)
-    print(f"VDD {vdd:.4f} V: settled {(settled - EN_EDGE) * 1e9:.1f} ns after EN, {frequency / 1e9:.6f} GHz")
+    print(f"VDD {vdd:.4f} V: settled {(settled - sim.EN_EDGE) * 1e9:.1f} ns after EN, {frequency / 1e9:.6f} GHz")
 
 print(f"band = {setting.band}")
 print(f"vtune_v = {setting.vtune:.4f}")
@@ -73,10 +72,10 @@ print(f"mhz_per_v = {measure.pushing_mhz_per_v(supplies, frequencies):.3f}")
 # first FM sideband of the ripple's fundamental
 data = wave.read(corner.folder / "ripple.txt")
 lo = data["v(ip)"] - data["v(in)"]
-settled, first, last = measure.settled_window(data["time"], lo, EN_EDGE, RIPPLE_STOP, 2 / RIPPLE_HZ)
+settled, first, last = measure.settled_window(data["time"], lo, sim.EN_EDGE, RIPPLE_STOP, 2 / RIPPLE_HZ)
 deviation = figures.fm_deviation_hz(data["time"], lo, RIPPLE_HZ, first, last)
 fundamental = 4 / np.pi * RIPPLE_V / 2
-print(f"ripple_settle_ns = {(settled - EN_EDGE) * 1e9:.2f}")
+print(f"ripple_settle_ns = {(settled - sim.EN_EDGE) * 1e9:.2f}")
 print(f"ripple_deviation_khz = {deviation / 1e3:.2f}")
 print(f"ripple_mhz_per_v = {deviation / fundamental / 1e6:.3f}")
 print(f"ripple_spur_dbc = {figures.spur_dbc(deviation, RIPPLE_HZ):.2f}")

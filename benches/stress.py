@@ -49,10 +49,9 @@ for vdd in supplies:
     bits = {bit: steps([(time, vdd * ((band >> bit) & 1)) for time, band, _ in STATES], STOP) for bit in range(3)}
     tune = steps([(time, vtune) for time, _, vtune in STATES], STOP)
 
-    params = {"vdd": vdd, "ten": 1e-9, **sim.band_bits(STATES[0][1]), "vtune": STATES[0][2], "sig": 0}
-    control = [f"alter @ven[pwl] = [ " + " ".join(f"{sim.number(t)} {sim.number(v * vdd)}" for t, v in enable) + " ]"]
-    control += [f"alter @vb{bit}[pwl] = [ " + " ".join(f"{sim.number(t)} {sim.number(v)}" for t, v in points) + " ]"
-                for bit, points in bits.items()]
+    params = {"vdd": vdd, "ten": sim.EN_EDGE, **sim.band_bits(STATES[0][1]), "vtune": STATES[0][2], "sig": 0}
+    control = [sim.alter_pwl("ven", [(t, v * vdd) for t, v in enable])]
+    control += [sim.alter_pwl(f"vb{bit}", points) for bit, points in bits.items()]
     control += ["save " + " ".join(vectors[k:k + 20]) for k in range(0, len(vectors), 20)]
     control += [f"tran {sim.number(SAMPLE)} {sim.number(STOP)} 0 4p", "linearize"]
     control += sim.wrdata(f"{name}.txt", vectors)

@@ -284,25 +284,35 @@ from its layout.
        core.
      - blocks CI
      - ``layout/merge_fingers.py`` merges each device's fingers back into
-       one instance and keeps every capacitor, as ``extracted`` of the core.
+       one instance, and takes the capacitors from Magic's flat netlist, one
+       per pair of nets, as ``extracted`` of the core.
      - ``signoff/nesqo_core.toml`` matches it against the schematic (245
-       devices, 21,224 capacitors, against 5,108 devices in Magic's own
-       netlist). Its ``core`` run at tt took 53 s on one core against 21 s
-       for the schematic, so the whole-circuit benches still run the
-       schematic core (listed).
+       devices and 935 capacitors, against 5,168 devices in Magic's flat
+       netlist). ngspice alone runs the ``core`` deck at tt in 27 s on one
+       core against 20.7 s for the schematic; the 53 s first timed included
+       signoff's own extraction and match.
    * - RP2
      - A patch to the schematic alone misses once the core is drawn.
      - no fault caught
-     - Circuit faults patch the schematic and the layout script together, or
-       sit in the top level.
-     - Not built yet; listed under ``faults``.
+     - The circuit fault sits in the top level, which stays schematic: the Q
+       buffer's outputs exchanged (``tests/faults/q_outputs_exchanged.patch``).
+       The layout fault exchanges the drain and gate wires of one pair
+       device in the script (``tests/faults/pair_wires_exchanged.patch``).
+     - A trial ``signoff sim`` of ``startup`` at tt with the first patch read
+       Q leading by -90.0 degrees (row ``sequence``); the ``faults`` check of
+       ``signoff/nesqo_core.toml`` passed with the second (LVS). The Q core
+       driven by +I, patched in the schematic and the script together, was
+       tried first: the cores never settled within 105 ns at tt, so the
+       start-up post failed the run without a figure, which is no catch.
    * - RP4
      - No tank net mirrors its partner in the cross.
      - false imbalance
      - Judge each core's differential tank capacitance.
-     - Not built yet; listed under ``tank-balance``. A rough reading of the
-       merged extraction gave 293.6 fF for I against 299.7 fF for Q, over the
-       2 fF budget, so the floorplan needs balanced crossings as well.
+     - Bench ``tank`` of ``signoff/nesqo_core.toml`` (``nesqo/tank.py``, with
+       a known-answer test) and row ``tank_balance``: 293.60 fF for I against
+       300.08 fF for Q, 6.48 fF apart against 2 (pending). It also prints
+       543 fF of load on one tank node against the 80 fF allowed, the reason
+       that the benches still run the schematic core (failure 36).
    * - RP5
      - Schematic power leaves CI once the core is simulated from its layout.
      - a bound unchecked

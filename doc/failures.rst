@@ -305,12 +305,32 @@ With the tail placed first, its nets took tracks first and INT ended beside QNT,
 36 fF from each of IPT and INT to QNT. Tank tracks are now reserved first, in
 the cross's order, and the I to Q coupling is 0.4 to 1.8 fF per pair.
 
-35. Substrate capacitance on one internal net (open)
-----------------------------------------------------
+35. Substrate capacitance on one internal net
+---------------------------------------------
 
-Magic's hierarchical netlist writes the top cell's substrate capacitance, about
-3.7 pF, onto one isolated p-well net instead of VSS: S1 in the first drawing,
-VBS in the present one. ``layout/merge_fingers.py`` keeps it where Magic put
-it, so ``core.p_mw`` is measured with 3.7 pF on VBS (moving those capacitors to
-VSS in a scratch run gave 13.72 mW against 14.26). Taking the capacitors from a
-flat extraction is the fix, not done yet.
+Magic's netlist writes every net's substrate capacitance, about 3.7 pF in all,
+onto one isolated p-well net instead of VSS: S1 in the first drawing, VBS in
+the present one. A flat extraction (``ext2spice hierarchy off``) does the same
+(198 fF from IPT to the VBS well, against no metal of any tank net over either
+VBS well in the GDS), so it is how ext2spice names the substrate, not an effect
+of the hierarchy; a VSS label on a p-well patch outside the deep n-wells did
+not change it. ``layout/merge_fingers.py`` now takes the capacitors from the
+flat netlist, one per pair of nets, and moves a net's capacitance to VBS onto
+VSS unless the net belongs to a device in that well.
+
+36. The drawn core loads each tank node with about 540 fF (open)
+---------------------------------------------------------------
+
+The bench ``tank`` reads 469 fF from IPT to the rest of the core plus 61 fF to
+INT, 543 fF at most on one node, against the 80 fF of wiring that the
+floorplan allowed. 198 fF goes to the substrate, 113 fF of it from the top
+cell's wiring. Every net shared between columns joins on a metal4 row above
+the tallest column (the tail bias, 474 um), so each tank track in the cross
+columns climbs some 450 um from its devices. About 170 fF is the MIM generators' own fringe
+between the plates (51 fF for each 24 um coupling MIM, 9 fF for each band
+unit), which Magic extracts beside the device. ``osc`` at tt with the
+extracted core runs at 2.086 GHz in band 4, against 2.370 GHz for the
+schematic without wire loads, and Q leads by 84.3 degrees. Fix, not done: a
+floorplan whose tall columns (tail bias, MIM banks, band resistors) are split
+so that the tank joins low, on rows next to its devices, and the band bank
+and varactors resized against the extracted tank.

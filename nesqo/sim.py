@@ -118,16 +118,26 @@ def wrdata(path, vectors):
             f"wrdata {path} " + " ".join(vectors)]
 
 
-def pwl(points):
-    """PWL source text from (time, value) pairs, folded onto continuation lines."""
+def _pwl_pairs(points):
     pairs = [f"{number(time)} {number(value)}" for time, value in points]
     if len(pairs) < 2:
         raise ValueError("a PWL source needs at least two points")
     times = [time for time, _ in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError("PWL times must increase")
+    return pairs
+
+
+def pwl(points):
+    """PWL source text from (time, value) pairs, folded onto continuation lines."""
+    pairs = _pwl_pairs(points)
     rows = [" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
     return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def alter_pwl(source, points):
+    """Control line that gives a PWL source new (time, value) pairs."""
+    return f"alter @{source}[pwl] = [ " + " ".join(_pwl_pairs(points)) + " ]"
 
 
 def band_bits(band):

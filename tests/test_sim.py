@@ -237,3 +237,10 @@ def test_pwl_refuses_bad_times():
         sim.pwl([(0.0, 1.0)])
     with pytest.raises(ValueError):
         sim.pwl([(0.0, 1.0), (2e-9, 0.0), (1e-9, 1.0)])
+
+
+def test_alter_pwl_line():
+    line = sim.alter_pwl("vb0", [(0.0, 0.0), (1e-9, 1.8)])
+    assert line == "alter @vb0[pwl] = [ 0 0 1e-09 1.8 ]"
+    with pytest.raises(ValueError):
+        sim.alter_pwl("ven", [(1e-9, 0.0), (1e-9, 1.8)])

@@ -129,19 +129,27 @@ minutes. It was not run on a 2-core machine.
 
 ## 5. Drawn core
 
+![Drawn core](doc/layout.png)
+
 `layout/nesqo_core.tcl` draws `nesqo_core` in one Magic batch script from the kit's
 device generators, with every wire drawn by the script. Each source node (S1 to S4)
 has its own deep n-well holding its switching device and follower, in a cross of S1 S3
 over S4 S2, with the tail split in two halves under the cross and dummies at both
 ends. The I and Q banks sit on either side in mirrored column order, and every MIM has
 its top plate on the tank. `layout/merge_fingers.py` turns Magic's extraction, in which
-every finger is a device, back into one instance per device with every capacitor
-kept, and that netlist is the one that `signoff/nesqo_core.toml` judges and
-simulates. The last `signoff run signoff/nesqo_core.toml` gave SIGNOFF PASS: no DRC
-error in the KLayout deck or in Magic, an LVS match of 235 devices and 14 ports, and
-14.26 mW of core power at tt from the extracted core with its inductor models. The
-whole circuit's benches still simulate the schematic core, because one extracted core
-run took 2.5 times the schematic's CPU time; the pending list carries that rule.
+every finger is a device, back into one instance per device, with the capacitors of
+Magic's flat netlist, and that netlist is the one that `signoff/nesqo_core.toml` judges
+and simulates. `make layout-plot` makes the picture above from the built GDS.
+
+`signoff run signoff/nesqo_core.toml` on this tree (before the final CI run) passed
+DRC (KLayout deck and Magic), LVS, extraction, `core_power` (13.71 mW at tt,
+extracted) and its planted layout fault, and ended SIGNOFF OPEN on one row of the
+project's own: the bench `tank` reads the I and Q cores' differential tank capacitance
+as 293.60 and 300.08 fF (extracted), 6.48 fF apart against 2. The same bench finds up
+to 543 fF of extracted load on one tank node, where the floorplan allowed 80 fF of
+wiring (failure 36). With that load the extracted core runs at 2.086 GHz in band 4 at
+tt, so the whole circuit's benches still simulate the schematic core with its
+estimated wire loads; the pending list carries that rule.
 
 ## 6. Use
 
