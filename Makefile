@@ -13,7 +13,7 @@ SAMPLES   ?= 0
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress blocks layout test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress blocks crossings layout test check clean
 
 all: netlist
 
@@ -43,16 +43,23 @@ pydeps:
 osc tune startup startup_edge skew push pn stress: pydeps netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
-# block benches at tt, each in its own run folder two levels down
+# block benches at tt, each in its own run folder two levels down, with
+# the models of $(PDK_ROOT) written into the folder's corner.spice
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 blocks: netlist
 	@for bench in $(BLOCKS); do \
 	  mkdir -p build/block_$$bench; \
+	  $(PYTHON) benches/crossings.py corner tt >build/block_$$bench/corner.spice || exit 1; \
 	  (cd build/block_$$bench && ngspice -b ../../benches/blocks/$$bench.sp >$$bench.log 2>&1) \
 	    || { echo "$$bench failed, see build/block_$$bench/$$bench.log"; exit 1; }; \
 	  echo "$$bench: build/block_$$bench/$$bench.log"; \
 	done
+
+# Block benches and osc where the corner ranges cross, outside CI; the
+# table goes to build/crossings/table.txt.
+crossings: pydeps netlist
+	$(PYTHON) benches/crossings.py run
 
 #-----------------------------------------------------------------------
 # Drawn core

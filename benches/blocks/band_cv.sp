@@ -3,14 +3,13 @@ nesqo_band block bench: band codes, C and Q at 2.44 GHz, terminal voltages
 * band_cv.sp  band bank capacitance, Q and stress bench
 *-----------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+* models, temperature and supply, written into the run folder
+.include corner.spice
 .include ../../build/xschem/nesqo_band.spice
 
 *-----------------------------------------------------------------------
 * Sources
 *-----------------------------------------------------------------------
-.param vdd   = 1.8
 .param amp   = 0.72
 .param fosc  = 2.44e9
 
@@ -59,6 +58,7 @@ destroy
 * closed bits alone
 echo
 echo "code  ceff_pf   q         q_switched"
+let qsw_min = 1e6
 let code = 0
 while code < 8
   let bit2 = floor(code/4)
@@ -86,6 +86,9 @@ while code < 8
   else
     let qsw = ($yim - yim0)/($yre - yre0)
     echo "$&code     $ceff  $q  $&qsw"
+    if qsw < qsw_min
+      let qsw_min = qsw
+    end
   end
   let c7 = $ceff
   let code = code + 1
@@ -93,6 +96,7 @@ end
 let lsb = (c7 - c0)/7
 echo "coff_bank_pf  = $&c0"
 echo "lsb_pf        = $&lsb"
+echo "q_switched_min = $&qsw_min"
 
 *-----------------------------------------------------------------------
 * Large swing at codes 0 and 7, supply at 1.89 V
@@ -100,6 +104,7 @@ echo "lsb_pf        = $&lsb"
 alter vdd dc = 1.89
 alter vtp sin = [ 1.89 0.72 2.44e9 0 0 0 ]
 alter vtn sin = [ 1.89 0.72 2.44e9 0 0 180 ]
+let vmax_all = 0
 foreach level 0 1.89
   alter vb0 dc = $level
   alter vb1 dc = $level
@@ -160,7 +165,12 @@ foreach level 0 1.89
     end
   end
   echo "worst device $worstname at $&worst V"
+  set worst = "$&worst"
   destroy
+  if $worst > vmax_all
+    let vmax_all = $worst
+  end
 end
+echo "vmax_v = $&vmax_all"
 .endc
 .end

@@ -2,11 +2,11 @@ nesqo_buf block bench
 *-----------------------------------------------------------------------
 * buf.sp  LO buffer into the mixer model, swing and stress
 *-----------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* models, temperature and supply, written into the run folder
+.include corner.spice
 .include ../../build/xschem/nesqo_tail.spice
 .include ../../build/xschem/nesqo_buf.spice
 .include ../../spice/mixer_lo.spice
-.param vdd=1.8
 .param freq=2.44g
 .param swing=0.45
 .param swing_high=0.72

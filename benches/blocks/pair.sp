@@ -3,13 +3,13 @@ nesqo pair block bench: effective negative conductance and coupling
 * pair.sp  one core's pair and followers on the real tail
 *-----------------------------------------------------------------------
 * Run from build/<folder>: ngspice -b ../../benches/blocks/pair.sp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* models, temperature and supply, written into the run folder
+.include corner.spice
 .include ../../build/xschem/nesqo_pair.spice
 .include ../../build/xschem/nesqo_follower.spice
 .include ../../build/xschem/nesqo_tail.spice
 .option wnflag=1
-.temp 27
-.param vdd=1.8 rp=307
+.param rp=307
 
 vdd   vdd 0 {vdd}
 iref  vdd iref 100u

@@ -2,9 +2,9 @@ nesqo_tail block bench
 *-----------------------------------------------------------------------
 * tail.sp  tail mirror branches, bias rails and enable timing
 *-----------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* models, temperature and supply, written into the run folder
+.include corner.spice
 .include ../../build/xschem/nesqo_tail.spice
-.param vdd=1.8
 
 * bin multi-finger devices by finger width, as the kit intends
 .option wnflag=1

@@ -3,8 +3,8 @@ nesqo_var block bench: C-V, Q and terminal voltages at 2.44 GHz
 * var_cv.sp  varactor C-V, Q and stress bench
 *-----------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+* models, temperature and supply, written into the run folder
+.include corner.spice
 .include ../../build/xschem/nesqo_var.spice
 
 *-----------------------------------------------------------------------
@@ -44,6 +44,7 @@ echo
 echo "vtune_v  ceff_pf   q"
 let n = 0
 let dmin = 1
+let qmin = 1e6
 while n < 29
   let vt = 0.2 + 0.05*n
   alter vtune dc = vt
@@ -53,7 +54,11 @@ while n < 29
   let q = imag(y)/real(y)
   echo "$&vt  $&ceff  $&q"
   set ceff = "$&ceff"
+  set q = "$&q"
   destroy
+  if $q < qmin
+    let qmin = $q
+  end
   if n = 0
     let clow = $ceff
   else
@@ -70,10 +75,14 @@ echo "ceff_low_pf   = $&clow"
 echo "ceff_high_pf  = $&cprev"
 echo "dceff_pf      = $&dceff"
 echo "min_step_pf   = $&dmin"
+echo "q_min         = $&qmin"
 
 *-----------------------------------------------------------------------
 * Large swing at both ends of the tuning range
 *-----------------------------------------------------------------------
+let swing_max = 0
+let above_max = -10
+let vmax_all = 0
 foreach vend 0.2 1.6
   alter vtune dc = $vend
   tran 2p 10n
@@ -128,7 +137,16 @@ foreach vend 0.2 1.6
   let worst = hi(hi(hi(tp_mp, tn_mn), hi(mp_gp, mn_gn)), hi(hi(mp_vbm, mn_vbm), hi(mp_vss, mn_vss)))
   let worst = hi(hi(worst, vbm_vss), hi(hi(gp_vss, gn_vss), hi(gp_vt, gn_vt)))
   echo "vtune $vend: worst terminal pair $&worst V"
+  set swing = "$&swing"
+  set above = "$&above"
+  set worst = "$&worst"
   destroy
+  let swing_max = hi(swing_max, $swing)
+  let above_max = hi(above_max, $above)
+  let vmax_all = hi(vmax_all, $worst)
 end
+echo "gate_swing_v  = $&swing_max"
+echo "above_well_v  = $&above_max"
+echo "vmax_v        = $&vmax_all"
 .endc
 .end
