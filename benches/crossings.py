@@ -48,6 +48,8 @@ class Crossing:
 # base is the corner of benches/crossings.toml that osc starts from before --at
 CROSSINGS = (
     Crossing("tt",           "tt", "nom",  "nom",  27,  1.80, "tt",         "reference, the blocks' own corner"),
+    Crossing("ss_hot",       "ss", "high", "high", 85,  1.71, "ss_hot",     "reference, a corner of the limits file"),
+    Crossing("ff_cold",      "ff", "low",  "low",  -20, 1.89, "ff_cold",    "reference, a corner of the limits file"),
     Crossing("ss_cold_1v71", "ss", "high", "high", -20, 1.71, "ss_cold",    "slow and cold, low supply"),
     Crossing("ss_cold_1v89", "ss", "high", "high", -20, 1.89, "ss_cold",    "slow and cold, high supply"),
     Crossing("ff_hot_1v71",  "ff", "low",  "low",  85,  1.71, "ff_cold",    "fast and hot, low supply"),

@@ -158,7 +158,9 @@ make check          # netlists, layout, pytest, signoff run on each configuratio
 `make tune`, `make startup`, `make startup_edge`, `make skew`, `make push`, `make pn` and
 `make stress` run one bench, `CORNER=ss_hot` picks another corner and `SAMPLES=20` adds
 the mismatch samples where a row asks for them. `make layout` builds the drawn core,
-its LVS schematic and the merged extraction in `build/layout/`. The Makefile puts this
+its LVS schematic and the merged extraction in `build/layout/`. `make blocks` runs the
+block benches in `benches/blocks/` at tt, and `make crossings` runs them and `osc` at the
+crossings of the corner ranges, outside CI (results in `doc/crossings.rst`). The Makefile puts this
 tree on `PYTHONPATH` for the bench scripts and stops with a message when NumPy or pytest
 is missing. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
