@@ -219,6 +219,9 @@ def bounds(low, high):
     return f">= {low:g}" if low is not None else f"<= {high:g}"
 
 
+HEAD = ("bench", "crossing", "figure", "value", "aim", "status", "about")
+
+
 def table(results, aims):
     rows = []
     typical = typical_rows()
@@ -248,7 +251,10 @@ def table(results, aims):
     return "\n".join(lines) + "\n", rows
 
 
-HEAD = ("bench", "crossing", "figure", "value", "aim", "status", "about")
+def legend(crossings):
+    width = max(len(crossing.name) for crossing in crossings)
+    return "".join(f"{crossing.name.ljust(width)}  {crossing.process}, res and cap {crossing.res}, "
+                   f"{crossing.temp:g} C, {crossing.vdd:g} V: {crossing.about}\n" for crossing in crossings)
 
 
 def run(names, benches):
@@ -272,11 +278,17 @@ def run(names, benches):
         results = list(pool.map(one, jobs))
 
     text, rows = table(results, AIMS)
+    text = legend(crossings) + "\n" + text
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "table.txt").write_text(text)
     print(text, end="")
     failed = [row for row in rows if row[5] == "fail"]
     print(f"{len(failed)} of {sum(row[5] != '-' for row in rows)} judged figures fail; table in build/crossings/table.txt")
+
+    # a miss is a result to record, a run that gave no figures is not
+    broken = [result for result in results if result.error]
+    if broken:
+        raise SystemExit(f"{len(broken)} runs failed; see the table")
 
 
 def main(argv=None):

@@ -97,11 +97,12 @@ Each block figure is held to that block's budget, and every device to the
 them name a corner: the varactor gate swing (at most 0.25 V, named for ff_cold)
 and the tail's output resistance (at least 20 kOhm, named for ss_cold and
 1.71 V). The pair's start condition (``gmrp_quad`` at least 1) stands in for
-its gm*Rp budget, which the measured design no longer holds (1.96 planned
-against 4.5). Figures without an aim are printed only, in
+its gm*Rp budget of 4.5 at ss_hot, which the design does not reach (``gmrp``
+3.15 at ss_hot in this run). Figures without an aim are printed only, in
 ``build/crossings/table.txt``. At most two ngspice processes ran at a time,
-each on one thread. The whole run took 2 min 41 s of wall time and 5.2
-CPU-minutes.
+each on one thread. The last whole run took 2 min 25 s of wall time and 4.7
+CPU-minutes. ``make crossings`` exits non-zero only when a run gives no figures,
+because a missed aim is a result to record.
 
 3. Results
 ----------
