@@ -330,7 +330,11 @@ columns climbs some 450 um from its devices. About 170 fF is the MIM generators'
 between the plates (51 fF for each 24 um coupling MIM, 9 fF for each band
 unit), which Magic extracts beside the device. ``osc`` at tt with the
 extracted core runs at 2.086 GHz in band 4, against 2.370 GHz for the
-schematic without wire loads, and Q leads by 84.3 degrees. Fix, not done: a
+schematic without wire loads, and Q leads by 84.3 degrees; ``tune`` spans
+1.965 to 2.152 GHz at ss_hot and 2.095 to 2.283 GHz at ff_cold, so band 0 at
+ss_hot carries about 2.74 pF per side where 1.94 pF would reach 2.558 GHz.
+Another 372 fF sits between each varactor gate node and the wells (gate poly
+and straps of its 864 fingers), behind the coupling MIMs. Fix, not done: a
 floorplan whose tall columns (tail bias, MIM banks, band resistors) are split
 so that the tank joins low, on rows next to its devices, and the band bank
 and varactors resized against the extracted tank.
