@@ -17,11 +17,11 @@ xfol3 VDD INT S3 nesqo_follower
 xfol4 VDD IPT S4 nesqo_follower
 
 * tail and bias legs
-xtail VDD VSS IREF EN S1 S2 S3 S4 VBS VBM NBUF nesqo_tail
+xtail VDD VSS IREF EN S1 S2 S3 S4 VBS VBM NBUF VW nesqo_tail
 
 * tuning
-xvar_i IPT INT VTUNE VBM VSS nesqo_var
-xvar_q QPT QNT VTUNE VBM VSS nesqo_var
+xvar_i IPT INT VTUNE VBM VSS VW nesqo_var
+xvar_q QPT QNT VTUNE VBM VSS VW nesqo_var
 xband_i IPT INT B0 B1 B2 VBS VDD VSS nesqo_band
 xband_q QPT QNT B0 B1 B2 VBS VDD VSS nesqo_band
 

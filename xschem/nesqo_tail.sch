@@ -18,6 +18,7 @@ C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=T4}
 C {devices/opin.sym} -400 -60 0 0 {name=p9 lab=VBS}
 C {devices/opin.sym} -400 -30 0 0 {name=p10 lab=VBM}
 C {devices/opin.sym} -400 0 0 0 {name=p11 lab=NBUF}
+C {devices/opin.sym} -400 30 0 0 {name=p12 lab=VW}
 T {Ratioed nfets use 4 um fingers and at least 8 um in all, so that they bin alike} -420 100 0 0 0.2 0.2 {}
 T {with or without wnflag=1. Without it a W=6 nf=2 device carries a tenth of the current.} -420 140 0 0 0.2 0.2 {}
 T {MD takes back the channel charge that the branch mirrors release onto NG} -420 180 0 0 0.2 0.2 {}
@@ -596,3 +597,34 @@ C {devices/lab_pin.sym} 400 2160 0 0 {name=l233 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 440 2160 0 1 {name=l234 sig_type=std_logic lab=VSS}
 T {about 10 uA, always on} 360 2220 0 0 0.15 0.15 {}
 T {CBS returns to VDD, so VBS also follows supply ripple} 360 1530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2520 0 0 {name=MPW
+W=16
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2550 0 1 {name=l235 sig_type=std_logic lab=VW}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l236 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 2490 0 1 {name=l237 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 2520 0 1 {name=l238 sig_type=std_logic lab=VDD}
+T {varactor well leg, about 10 uA} -60 2580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2520 0 0 {name=RW W=0.35 L=159 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2490 0 1 {name=l239 sig_type=std_logic lab=VW}
+C {devices/lab_pin.sym} 420 2550 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 2520 0 0 {name=l241 sig_type=std_logic lab=VSS}
+T {VW near 1.45 V, to ground} 360 2580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2520 0 0 {name=CBW1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2490 0 1 {name=l242 sig_type=std_logic lab=VW}
+C {devices/lab_pin.sym} 840 2550 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2520 0 0 {name=CBW2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2490 0 1 {name=l244 sig_type=std_logic lab=VW}
+C {devices/lab_pin.sym} 1260 2550 0 1 {name=l245 sig_type=std_logic lab=VSS}
+T {VW filter, pole below 1 MHz} 780 2580 0 0 0.15 0.15 {}

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -350 -530 0 0 {name=p2 lab=TN}
 C {devices/ipin.sym} -350 -500 0 0 {name=p3 lab=VTUNE}
 C {devices/ipin.sym} -350 -470 0 0 {name=p4 lab=VBM}
 C {devices/iopin.sym} -350 -440 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -350 -410 0 0 {name=p6 lab=VW}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=CTP1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l6 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l7 sig_type=std_logic lab=MP}
@@ -49,7 +50,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l20 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l22 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l23 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l23 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -60 0 0 {name=MVP2
 W=216
 L=0.15
@@ -67,7 +68,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 -90 0 1 {name=l24 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 180 -30 0 1 {name=l25 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 140 -60 0 0 {name=l26 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 180 -60 0 1 {name=l27 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 180 -60 0 1 {name=l27 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -60 0 0 {name=MVP3
 W=216
 L=0.15
@@ -85,7 +86,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 340 -90 0 1 {name=l28 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l29 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 300 -60 0 0 {name=l30 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 340 -60 0 1 {name=l31 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 340 -60 0 1 {name=l31 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -60 0 0 {name=MVP4
 W=216
 L=0.15
@@ -103,7 +104,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 500 -90 0 1 {name=l32 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l33 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 460 -60 0 0 {name=l34 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 500 -60 0 1 {name=l35 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 500 -60 0 1 {name=l35 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -60 0 0 {name=MVP5
 W=216
 L=0.15
@@ -121,7 +122,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 -90 0 1 {name=l36 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l37 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l38 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 660 -60 0 1 {name=l39 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 660 -60 0 1 {name=l39 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=MVP6
 W=216
 L=0.15
@@ -139,7 +140,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l40 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l41 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=l42 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 820 -60 0 1 {name=l43 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 820 -60 0 1 {name=l43 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -60 0 0 {name=MVP7
 W=216
 L=0.15
@@ -157,7 +158,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 980 -90 0 1 {name=l44 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l45 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 940 -60 0 0 {name=l46 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 980 -60 0 1 {name=l47 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 980 -60 0 1 {name=l47 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -60 0 0 {name=MVP8
 W=216
 L=0.15
@@ -175,7 +176,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1140 -90 0 1 {name=l48 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1140 -30 0 1 {name=l49 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1100 -60 0 0 {name=l50 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 1140 -60 0 1 {name=l51 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1140 -60 0 1 {name=l51 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MVP9
 W=216
 L=0.15
@@ -193,7 +194,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 50 0 1 {name=l52 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l53 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l54 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l55 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l55 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 160 80 0 0 {name=MVP10
 W=216
 L=0.15
@@ -211,7 +212,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 50 0 1 {name=l56 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 180 110 0 1 {name=l57 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 140 80 0 0 {name=l58 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 180 80 0 1 {name=l59 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 180 80 0 1 {name=l59 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 320 80 0 0 {name=MVP11
 W=216
 L=0.15
@@ -229,7 +230,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 340 50 0 1 {name=l60 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 340 110 0 1 {name=l61 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 300 80 0 0 {name=l62 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 340 80 0 1 {name=l63 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 340 80 0 1 {name=l63 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 480 80 0 0 {name=MVP12
 W=216
 L=0.15
@@ -247,7 +248,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 500 50 0 1 {name=l64 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 500 110 0 1 {name=l65 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 460 80 0 0 {name=l66 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 500 80 0 1 {name=l67 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 500 80 0 1 {name=l67 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 640 80 0 0 {name=MVP13
 W=216
 L=0.15
@@ -265,7 +266,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 50 0 1 {name=l68 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 660 110 0 1 {name=l69 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 620 80 0 0 {name=l70 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 660 80 0 1 {name=l71 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 660 80 0 1 {name=l71 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 800 80 0 0 {name=MVP14
 W=216
 L=0.15
@@ -283,7 +284,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 50 0 1 {name=l72 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 820 110 0 1 {name=l73 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 780 80 0 0 {name=l74 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 820 80 0 1 {name=l75 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 820 80 0 1 {name=l75 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 960 80 0 0 {name=MVP15
 W=216
 L=0.15
@@ -301,7 +302,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 980 50 0 1 {name=l76 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 980 110 0 1 {name=l77 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 940 80 0 0 {name=l78 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 980 80 0 1 {name=l79 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 980 80 0 1 {name=l79 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 80 0 0 {name=MVP16
 W=216
 L=0.15
@@ -319,7 +320,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1140 50 0 1 {name=l80 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1140 110 0 1 {name=l81 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1100 80 0 0 {name=l82 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 1140 80 0 1 {name=l83 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1140 80 0 1 {name=l83 sig_type=std_logic lab=VW}
 T {CT, CG: two 24 x 24 um plates per position, 2.33 pF,
 top plate (c0) on the tank and on MP, so the met3 bottom plate
 loads only MP and the quiet gate} 0 -500 0 0 0.25 0.25 {}
@@ -366,7 +367,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1420 -90 0 1 {name=l98 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l99 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1380 -60 0 0 {name=l100 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1420 -60 0 1 {name=l101 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1420 -60 0 1 {name=l101 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 -60 0 0 {name=MVN2
 W=216
 L=0.15
@@ -384,7 +385,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1580 -90 0 1 {name=l102 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1580 -30 0 1 {name=l103 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1540 -60 0 0 {name=l104 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1580 -60 0 1 {name=l105 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1580 -60 0 1 {name=l105 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -60 0 0 {name=MVN3
 W=216
 L=0.15
@@ -402,7 +403,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1740 -90 0 1 {name=l106 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1740 -30 0 1 {name=l107 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1700 -60 0 0 {name=l108 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1740 -60 0 1 {name=l109 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1740 -60 0 1 {name=l109 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -60 0 0 {name=MVN4
 W=216
 L=0.15
@@ -420,7 +421,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1900 -90 0 1 {name=l110 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l111 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1860 -60 0 0 {name=l112 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1900 -60 0 1 {name=l113 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1900 -60 0 1 {name=l113 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 -60 0 0 {name=MVN5
 W=216
 L=0.15
@@ -438,7 +439,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2060 -90 0 1 {name=l114 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2060 -30 0 1 {name=l115 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2020 -60 0 0 {name=l116 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2060 -60 0 1 {name=l117 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2060 -60 0 1 {name=l117 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -60 0 0 {name=MVN6
 W=216
 L=0.15
@@ -456,7 +457,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2220 -90 0 1 {name=l118 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l119 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2180 -60 0 0 {name=l120 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2220 -60 0 1 {name=l121 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2220 -60 0 1 {name=l121 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 -60 0 0 {name=MVN7
 W=216
 L=0.15
@@ -474,7 +475,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2380 -90 0 1 {name=l122 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2380 -30 0 1 {name=l123 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2340 -60 0 0 {name=l124 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2380 -60 0 1 {name=l125 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2380 -60 0 1 {name=l125 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 -60 0 0 {name=MVN8
 W=216
 L=0.15
@@ -492,7 +493,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2540 -90 0 1 {name=l126 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2540 -30 0 1 {name=l127 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2500 -60 0 0 {name=l128 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2540 -60 0 1 {name=l129 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2540 -60 0 1 {name=l129 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 80 0 0 {name=MVN9
 W=216
 L=0.15
@@ -510,7 +511,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l130 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l131 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1380 80 0 0 {name=l132 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1420 80 0 1 {name=l133 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1420 80 0 1 {name=l133 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 80 0 0 {name=MVN10
 W=216
 L=0.15
@@ -528,7 +529,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1580 50 0 1 {name=l134 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1580 110 0 1 {name=l135 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1540 80 0 0 {name=l136 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1580 80 0 1 {name=l137 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1580 80 0 1 {name=l137 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 80 0 0 {name=MVN11
 W=216
 L=0.15
@@ -546,7 +547,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1740 50 0 1 {name=l138 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1740 110 0 1 {name=l139 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1700 80 0 0 {name=l140 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1740 80 0 1 {name=l141 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1740 80 0 1 {name=l141 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 80 0 0 {name=MVN12
 W=216
 L=0.15
@@ -564,7 +565,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1900 50 0 1 {name=l142 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1900 110 0 1 {name=l143 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1860 80 0 0 {name=l144 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1900 80 0 1 {name=l145 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 1900 80 0 1 {name=l145 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 80 0 0 {name=MVN13
 W=216
 L=0.15
@@ -582,7 +583,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2060 50 0 1 {name=l146 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2060 110 0 1 {name=l147 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2020 80 0 0 {name=l148 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2060 80 0 1 {name=l149 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2060 80 0 1 {name=l149 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 80 0 0 {name=MVN14
 W=216
 L=0.15
@@ -600,7 +601,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2220 50 0 1 {name=l150 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2220 110 0 1 {name=l151 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2180 80 0 0 {name=l152 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2220 80 0 1 {name=l153 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2220 80 0 1 {name=l153 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 80 0 0 {name=MVN15
 W=216
 L=0.15
@@ -618,7 +619,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2380 50 0 1 {name=l154 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2380 110 0 1 {name=l155 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2340 80 0 0 {name=l156 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2380 80 0 1 {name=l157 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2380 80 0 1 {name=l157 sig_type=std_logic lab=VW}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 80 0 0 {name=MVN16
 W=216
 L=0.15
@@ -636,5 +637,5 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2540 50 0 1 {name=l158 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2540 110 0 1 {name=l159 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2500 80 0 0 {name=l160 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2540 80 0 1 {name=l161 sig_type=std_logic lab=VTUNE}
+C {devices/lab_pin.sym} 2540 80 0 1 {name=l161 sig_type=std_logic lab=VW}
 T {TN side mirrors the TP side} 1400 -500 0 0 0.25 0.25 {}
