@@ -17,7 +17,7 @@ set fol_nf      22
 set var_w       216    ;# 16 per side keep the body network off the Q
 set var_nf      54
 set var_count   16
-set var_well    VTUNE  ;# each well has its own strap, for a separate bias later
+set var_well    VW     ;# ground-referred well bias keeps the C-V monotonic
 set band_units  {0 1 1 2 2 2 2}  ;# band bit of each switched unit, binary weights
 set band_unit   9.77   ;# one LSB about 0.118 pF closed minus open
 set band_sw_w   187    ;# closed-switch Q against the larger unit MIM
@@ -484,6 +484,7 @@ proc tail_bias {name} {
     mos $name xmpd  pfet_01v8 16 2 2 T_PG T_PG VDD VDD
     mos $name xmps  pfet_01v8 16 2 2 T_PG VBM VDD VDD
     mos $name xmpc  pfet_01v8 16 2 2 T_PG T_VBC VDD VDD
+    mos $name xmpw  pfet_01v8 16 2 2 T_PG VW VDD VDD
     mos $name xms   nfet_01v8 4.5 4 1 T_VBD T_VBD VSS VSS
     mos $name xmbc  nfet_01v8 1 0.15 1 T_VBR T_VBR VSS VSS
     mos $name xmd   nfet_01v8 $md_w 0.5 $md_nf T_NG T_ENB T_ENB VSS
@@ -496,6 +497,7 @@ proc tail_bias {name} {
         {xrf 0.35 300 T_NG IREF}
         {xrm 0.35 22 T_VBD VBM}
         {xrc 0.35 35 T_VBR T_VBC}
+        {xrw 0.35 159 VSS VW}
     }
 }
 
@@ -505,6 +507,8 @@ proc tail_caps {name} {
     mimarray $name xcbc 55 55 4 T_VBC VSS
     mim $name xcbs 32 32 VBS VDD
     mim $name xcbm 23 23 VBM VSS
+    mim $name xcbw1 30 30 VW VSS
+    mim $name xcbw2 30 30 VW VSS
     mim $name xcbcc 11 11 T_VBC T_ENI
 }
 
