@@ -330,6 +330,9 @@ comes through the MIMs is partly shunted before it reaches the gate.} 480 -420 0
 T {16 x W=216 L=0.15 per side: 2.27 pF at VTUNE 0.2 V, gate swing 0.24 V at A = 0.72 V.
 Repeated rather than one wide device, because the kit model has fixed
 50 Ohm body resistors per instance and no bin above W = 1010 um.} 0 250 0 0 0.25 0.25 {}
+T {Wells at VW (about 1.45 V from the tail), not at VTUNE: with the body at VTUNE
+the C-V folds at its depletion minimum near VTUNE 0.4 V at ss_cold. VW stays
+within 0.2 V of VTUNE 1.6 V, where the source junctions leak 12 nA at ss_hot.} 0 350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -400 0 0 {name=CTN1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -430 0 1 {name=l84 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1400 -370 0 1 {name=l85 sig_type=std_logic lab=MN}

@@ -30,7 +30,7 @@ vt1     t1      0       1.0
 vt2     t2      0       1.0
 vt3     t3      0       1.0
 vt4     t4      0       1.0
-xtail   vdd 0 iref en t1 t2 t3 t4 vbs vbm nbuf nesqo_tail
+xtail   vdd 0 iref en t1 t2 t3 t4 vbs vbm nbuf vw nesqo_tail
 
 *-----------------------------------------------------------------------
 * buffer at the typical tank swing

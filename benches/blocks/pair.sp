@@ -29,7 +29,7 @@ xf2   vdd qn s2 nesqo_follower
 * the Q core's branches see a plain load
 rs3   s3 vdd 400
 rs4   s4 vdd 400
-xtail vdd 0 iref en s1 s2 s3 s4 vbs vbm nbuf nesqo_tail
+xtail vdd 0 iref en s1 s2 s3 s4 vbs vbm nbuf vw nesqo_tail
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ vt2     t2      0       1.0
 vt3     t3      0       1.0
 vt4     t4      0       1.0
 
-xtail   vdd 0 iref en t1 t2 t3 t4 vbs vbm nbuf nesqo_tail
+xtail   vdd 0 iref en t1 t2 t3 t4 vbs vbm nbuf vw nesqo_tail
 
 * branch current as a voltage for the noise run
 hnoise  inoise  0       vt1     1

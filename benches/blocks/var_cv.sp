@@ -25,11 +25,14 @@ rtune tune_in vtune 1k
 vbm   vbm_in  0  dc 1.0
 rbm   vbm_in  vbm 5k
 
+* VW from the tail cell's well leg
+vw    vw      0  dc 1.45
+
 vss   vss     0  dc 0
 
-x1 tp tn vtune vbm vss nesqo_var
+x1 tp tn vtune vbm vss vw nesqo_var
 
-.save v(tp) v(tn) v(vtune) v(vbm) i(vtp) v(x1.mp) v(x1.gp) v(x1.mn) v(x1.gn)
+.save v(tp) v(tn) v(vtune) v(vbm) v(vw) i(vtp) v(x1.mp) v(x1.gp) v(x1.mn) v(x1.gn)
 
 .control
 set num_threads=1
@@ -81,7 +84,7 @@ foreach vend 0.2 1.6
   meas tran gmax MAX v(x1.gp) from=8n to=10n
   meas tran gmin MIN v(x1.gp) from=8n to=10n
   let swing = (gmax - gmin)/2
-  let above = vecmax(v(x1.gp) - v(vtune))
+  let above = vecmax(v(x1.gp) - v(vw))
 
   * fundamentals over the last five cycles
   let tstart = 10n - 5*period
@@ -115,6 +118,8 @@ foreach vend 0.2 1.6
   let gn_vss  = vecmax(abs(v(x1.gn)))
   let gp_vt   = vecmax(abs(v(x1.gp) - v(vtune)))
   let gn_vt   = vecmax(abs(v(x1.gn) - v(vtune)))
+  let gp_vw   = vecmax(abs(v(x1.gp) - v(vw)))
+  let gn_vw   = vecmax(abs(v(x1.gn) - v(vw)))
   echo "  CTP1 CTP2      TP-MP      $&tp_mp"
   echo "  CTN1 CTN2      TN-MN      $&tn_mn"
   echo "  CGP1 CGP2      MP-GP      $&mp_gp"
@@ -125,8 +130,11 @@ foreach vend 0.2 1.6
   echo "  RGN            GN-VSS     $&gn_vss"
   echo "  MVP1..MVP16    GP-VTUNE   $&gp_vt"
   echo "  MVN1..MVN16    GN-VTUNE   $&gn_vt"
+  echo "  MVP1..MVP16    GP-VW      $&gp_vw"
+  echo "  MVN1..MVN16    GN-VW      $&gn_vw"
   let worst = hi(hi(hi(tp_mp, tn_mn), hi(mp_gp, mn_gn)), hi(hi(mp_vbm, mn_vbm), hi(mp_vss, mn_vss)))
   let worst = hi(hi(worst, vbm_vss), hi(hi(gp_vss, gn_vss), hi(gp_vt, gn_vt)))
+  let worst = hi(worst, hi(gp_vw, gn_vw))
   echo "vtune $vend: worst terminal pair $&worst V"
   destroy
 end

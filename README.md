@@ -44,9 +44,9 @@ above them are hand-written SPICE in `spice/`.
 |------|------|---------|
 | `nesqo_pair` | xschem | M1 and M2 nfet_01v8 (W 110 um, L 0.15 um), bodies at their own sources, CDEG as two anti-parallel cap_mim_m3_1 halves of 0.32 pF |
 | `nesqo_follower` | xschem | one nfet_01v8 (W 44 um), drain at VDD, body at source |
-| `nesqo_var` | xschem | inversion-mode pfet_01v8 varactors (S = D = B = VTUNE), gates at VSS through poly, two series MIMs with the midpoint at VBM |
+| `nesqo_var` | xschem | inversion-mode pfet_01v8 varactors (S = D = VTUNE, wells at VW), gates at VSS through poly, two series MIMs with the midpoint at VBM |
 | `nesqo_band` | xschem | three binary bits of 9.77 um MIM units with their top plates on the tank, differential nfet_01v8 switches (W 187 um) with body at VBS, gate drivers on VDD |
-| `nesqo_tail` | xschem | cascoded mirror into T1 to T4 of 1.875 mA each, RC filter on the mirror gate, EN gating, always-on VBM and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
+| `nesqo_tail` | xschem | cascoded mirror into T1 to T4 of 1.875 mA each, RC filter on the mirror gate, EN gating, always-on VBM, varactor well (VW, about 1.45 V) and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
 | `nesqo_buf` | xschem | CML pair, MIM-coupled inputs biased from VBM, poly loads, 1.2 mA tail gated by EN, 65 fF on the EN inverter's output against the EN edge's kick |
 | `nesqo_core` | SPICE | both pairs, four followers, tail, varactors, band banks, fixed tank MIMs (the drawn block), and estimated wire loads of 81 fF per tank node |
 | `nesqo` | SPICE | the IP: core, four inductor halves and two buffers |
