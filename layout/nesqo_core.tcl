@@ -484,7 +484,9 @@ proc tail_bias {name} {
     mos $name xmpd  pfet_01v8 16 2 2 T_PG T_PG VDD VDD
     mos $name xmps  pfet_01v8 16 2 2 T_PG VBM VDD VDD
     mos $name xmpc  pfet_01v8 16 2 2 T_PG T_VBC VDD VDD
-    mos $name xmpw  pfet_01v8 16 2 2 T_PG VW VDD VDD
+    mos $name xmnw  nfet_01v8 1.6 0.5 1 IREF T_PW VSS VSS
+    mos $name xmpwd pfet_01v8 128 2 8 T_PW T_PW VDD VDD
+    mos $name xmpw  pfet_01v8 128 2 8 T_PW VW VDD VDD
     mos $name xms   nfet_01v8 4.5 4 1 T_VBD T_VBD VSS VSS
     mos $name xmbc  nfet_01v8 1 0.15 1 T_VBR T_VBR VSS VSS
     mos $name xmd   nfet_01v8 $md_w 0.5 $md_nf T_NG T_ENB T_ENB VSS
@@ -497,7 +499,7 @@ proc tail_bias {name} {
         {xrf 0.35 300 T_NG IREF}
         {xrm 0.35 22 T_VBD VBM}
         {xrc 0.35 35 T_VBR T_VBC}
-        {xrw 0.35 159 VSS VW}
+        {xrw 0.35 151 VSS VW}
     }
 }
 

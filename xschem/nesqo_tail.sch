@@ -597,10 +597,48 @@ C {devices/lab_pin.sym} 400 2160 0 0 {name=l233 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 440 2160 0 1 {name=l234 sig_type=std_logic lab=VSS}
 T {about 10 uA, always on} 360 2220 0 0 0.15 0.15 {}
 T {CBS returns to VDD, so VBS also follows supply ripple} 360 1530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2520 0 0 {name=MPW
-W=16
+C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MNW
+W=1.6
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2850 0 1 {name=l246 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l247 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 20 2910 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2880 0 1 {name=l249 sig_type=std_logic lab=VSS}
+T {about 10 uA, always on} -60 2940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2880 0 0 {name=MPWD
+W=128
 L=2
-nf=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 2910 0 1 {name=l250 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 400 2880 0 0 {name=l251 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 440 2850 0 1 {name=l252 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 2880 0 1 {name=l253 sig_type=std_logic lab=VDD}
+T {Vov near 0.1 V} 360 2940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2520 0 0 {name=MPW
+W=128
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -612,15 +650,16 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 2550 0 1 {name=l235 sig_type=std_logic lab=VW}
-C {devices/lab_pin.sym} -20 2520 0 0 {name=l236 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l236 sig_type=std_logic lab=PW}
 C {devices/lab_pin.sym} 20 2490 0 1 {name=l237 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2520 0 1 {name=l238 sig_type=std_logic lab=VDD}
-T {varactor well leg, about 10 uA} -60 2580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2520 0 0 {name=RW W=0.35 L=159 model=res_high_po spiceprefix=X mult=1}
+T {varactor well leg, 10 uA. A reference of its own,} -60 2580 0 0 0.15 0.15 {}
+T {because off PG it sat in triode at 1.71 V and VW followed VDD} -60 2610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2520 0 0 {name=RW W=0.35 L=151 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2490 0 1 {name=l239 sig_type=std_logic lab=VW}
 C {devices/lab_pin.sym} 420 2550 0 1 {name=l240 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 2520 0 0 {name=l241 sig_type=std_logic lab=VSS}
-T {VW near 1.45 V, to ground} 360 2580 0 0 0.15 0.15 {}
+T {VW near 1.4 V, to ground} 360 2580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2520 0 0 {name=CBW1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 2490 0 1 {name=l242 sig_type=std_logic lab=VW}
 C {devices/lab_pin.sym} 840 2550 0 1 {name=l243 sig_type=std_logic lab=VSS}
