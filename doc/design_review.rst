@@ -195,10 +195,14 @@ from its layout.
      - Kvco changes sign: at ss_cold band 0 rose from 2.5389 to 2.5414 GHz
        between VTUNE 0.2 and 0.4 V.
      - blocks lock in the radio
-     - Not fixed. The fold is the depletion minimum of the small-signal C-V
-       (failure 25), so a smaller swing does not help. A well bias above
-       VTUNE gives a monotonic C-V on the block bench and needs a new bias
-       leg.
+     - Fixed on the schematic. The fold was the depletion minimum of the
+       small-signal C-V (failure 25). Every varactor's n-well now sits at VW,
+       about 1.40 V at tt, from a ground-referred leg in the tail (10 uA from
+       IREF through its own pfet mirror into a 151 um poly resistor, 3.6 pF of
+       MIM to VSS), so the gate never nears flat band. ``kvco_min_mhz_per_v``
+       reads 27.8 at tt, 51.26 at ss_hot, 6.59 at ss_cold and 13.77 at
+       ff_cold (runs ``var2_tune_*`` of branch var). Static pushing rose to
+       9.69 MHz/V at ss_cold (failure 36).
      - The project's own row ``kvco`` (``tune.kvco_min_mhz_per_v``, at least
        5 MHz/V) at every corner, listed while it fails.
    * - RV2
@@ -234,9 +238,12 @@ from its layout.
        band 4 rather than the 2.44 GHz setting.
      - erodes pushing, ripple stretch row
      - Measured at the 2.44 GHz setting after the settle test. The path is
-       ripple on the varactor gate (1.69 mV for 12.7 mV on VDD at ss_hot),
-       mostly the tank common mode through the coupling MIMs, with VBM
-       carrying 43 % of the ripple. Not mended yet.
+       ripple on the varactor gate through the coupling MIMs: 0.138 of the
+       VDD fundamental at the gate at ss_cold, which with the local Kvco of
+       about 296 MHz/V accounts for the whole deviation (failure 37). The
+       well bias of RV1 is not a path (VW carries 0.017). Not mended: the
+       figures are 42.0 MHz/V at ss_cold and 35.9 at ss_hot with the wells
+       on VW.
      - ``push`` runs the ripple and prints ``ripple_mhz_per_v`` and
        ``ripple_spur_dbc`` for the row ``ripple_push``.
    * - RV6

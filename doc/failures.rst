@@ -314,3 +314,38 @@ VBS in the present one. ``layout/merge_fingers.py`` keeps it where Magic put
 it, so ``core.p_mw`` is measured with 3.7 pF on VBS (moving those capacitors to
 VSS in a scratch run gave 13.72 mW against 14.26). Taking the capacitors from a
 flat extraction is the fix, not done yet.
+
+36. A well leg off the PG mirror followed VDD
+---------------------------------------------
+
+The first varactor well leg mirrored PG through a 16/2 um pfet into a 159 um
+poly resistor (VW 1.457 V at tt). At 1.71 V that pfet had only 0.20 V (ss_hot)
+to 0.28 V (ss_cold) across it, about its own overdrive, so it sat at the edge
+of triode and VW followed VDD: push at ss_cold read 13.17 MHz/V of static
+pushing, against 0.89 before the change. The leg now has a reference of its
+own (MNW, 10 uA from IREF, into the 128/2 um diode MPWD, overdrive near 0.1 V)
+and a 151 um resistor (VW 1.40 V at tt). A DC sweep of VDD from 1.71 to 1.89 V
+still moves VW by 0.18 to 0.21 V/V (scratch runs of the whole circuit), and
+static pushing reads 9.69 MHz/V at ss_cold and 7.53 at ss_hot, inside its
+limit of 20 but well above the 0.89 and 0.32 of the first cut. A longer
+mirror pair is the next step if that margin is wanted back.
+
+37. The well bias does not mend the 16 MHz ripple (open)
+--------------------------------------------------------
+
+With the wells on VW, ``ripple_push`` read 42.0 MHz/V at ss_cold and 35.9 at
+ss_hot (35.2 and 32.0 before). A probe run of the ss_cold ripple deck, with
+the first well leg (failure 36) and 41.9 MHz/V, gave as fractions of the
+16 MHz fundamental on VDD: varactor gate 0.138 (70 degrees ahead), coupling
+midpoint 0.51, VBM 0.44, VW 0.017. The local Kvco at
+the setting (band 1, VTUNE 0.91 V) is about 296 MHz/V, and 0.138 of that
+accounts for the whole deviation, so the path is the tank common mode through
+the coupling MIMs to the gate, and the well is not a path. The new C-V is
+steeper at mid-range, which is why the figure rose. Two scratch variants of
+the same deck (present well leg) bound the other knobs: 10 nF on VBM left
+41.7 MHz/V (VBM is not a path either), and a second gate resistor beside each
+RG, halving it, took the gate ripple to 0.064 and the figure only to
+26.5 MHz/V, at a cost in tank Q that was not measured. The figure follows the
+local Kvco at the 2.44 GHz setting, so the next attempt is a flatter C-V, for
+example half of each bank's gates on a small positive ground-referred bias so
+that the two halves step at different VTUNE.
