@@ -15,6 +15,9 @@ schematic: the leaf cells from xschem, and for ``osc`` the schematic core with
 its estimated wire loads of 81 fF per tank node, as ``signoff/nesqo.toml``
 stands on this branch. The switch of that configuration to the extracted core
 was not in this tree, so no figure here is from a layout.
+The runs also precede the varactor well bias (VW, design review RV1), so
+the varactor and tail figures below are of the design with its wells on
+VTUNE; they have not been run again since.
 
 1. Crossings
 ------------
