@@ -68,49 +68,51 @@ The IP has the pins below.
 
 ## 4. Results
 
-The figures below come from one `.ci/run` on a clean clone of this tree's last design
-commit, on this 8-core machine: `signoff run signoff/nesqo.toml` on the schematic
-(leaf cells from xschem, estimated wire loads of 81 fF per tank node, the core not yet
-simulated from its layout) at the four corners of the limits file. Phase noise is an
-estimate, from the impulse sensitivity function and `.noise` densities at the DC
+The figures below come from one `.ci/run` on a clean clone of commit 212bba2, pinned to
+two cores of this machine with `taskset -c 0,1`: `signoff run signoff/nesqo.toml` on the
+schematic (leaf cells from xschem, estimated wire loads of 81 fF per tank node, the core
+not yet simulated from its layout) at the four corners of the limits file. Phase noise
+is an estimate, from the impulse sensitivity function and `.noise` densities at the DC
 operating point. Rows marked open are on the pending list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |--------|-------|----|--------|---------|---------|--------|
-| LO swing lo_vpp (V) | at least 0.6 | 1.287 | 1.242 | 1.408 | 1.206 | met |
-| Supply power (mW) | at most 20, tt | 18.10 | | | | met |
+| LO swing lo_vpp (V) | at least 0.6 | 1.291 | 1.244 | 1.418 | 1.210 | met |
+| Supply power (mW) | at most 20, tt | 18.11 | | | | met |
 | Lowest frequency (GHz) | at most 2.36 | 2.180 | 2.105 | 2.065 | 2.275 | met |
-| Highest frequency (GHz) | at least 2.52 | 2.666 | 2.577 | 2.580 | 2.762 | met |
-| Margin under 2.36 GHz (%) | aim 1.5 | 8.25 | 12.12 | 14.29 | 3.75 | met |
-| Margin over 2.52 GHz (%) | aim 1.5 | 5.78 | 2.27 | 2.39 | 9.58 | met |
-| Smallest band overlap (MHz) | at least 0 | 29.5 | 37.3 | 41.9 | 19.3 | met |
-| Smallest Kvco (MHz/V, own row) | at least 5 | 34.7 | 46.7 | -11.4 | 9.1 | open |
-| Start-up, band 4, EN to 90 % (ns) | at most 100 | 10.5 | 15.6 | 14.4 | 8.5 | met |
-| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 11.8 | 22.3 | 16.4 | 8.9 | met |
-| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 90.00 | 90.00 | 90.00 | 90.00 | met |
-| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 89.97 | 89.95 | 89.96 | 89.98 | met |
-| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 0.96 | 0.87 | 1.03 | 0.61 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -112.4 | -115.3 | -112.7 | -116.2 | met |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -79.1 | -84.0 | -78.9 | -84.3 | missed |
-| Supply pushing (MHz/V) | at most 20 | 0.57 | 0.32 | 0.89 | 0.48 | met |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 10.0 | 32.0 | 35.2 | 9.0 | open |
-| First ripple sideband (dBc, transistors) | | -48.0 | -37.9 | -37.1 | -48.9 | |
-| Largest terminal-pair voltage (V) | at most 1.95 | 1.924 | 1.921 | 1.929 | 1.927 | met |
+| Highest frequency (GHz) | at least 2.52 | 2.709 | 2.635 | 2.625 | 2.794 | met |
+| Margin under 2.36 GHz (%) | aim 1.5 | 8.26 | 12.12 | 14.30 | 3.76 | met |
+| Margin over 2.52 GHz (%) | aim 1.5 | 7.50 | 4.58 | 4.16 | 10.88 | met |
+| Smallest band overlap (MHz) | at least 0 | 56.7 | 77.3 | 72.5 | 40.4 | met |
+| Smallest Kvco (MHz/V, own row) | at least 5 | 27.8 | 51.26 | 6.59 | 13.77 | met |
+| Start-up, band 4, EN to 90 % (ns) | at most 100 | 10.9 | 16.4 | 14.7 | 8.5 | met |
+| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 12.4 | 23.7 | 17.0 | 9.0 | met |
+| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 90.00 | 89.99 | 89.99 | 90.00 | met |
+| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 89.97 | 89.95 | 89.95 | 89.98 | met |
+| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 0.95 | 0.87 | 1.03 | 0.58 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -111.5 | -114.9 | -112.9 | -116.2 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -78.1 | -82.9 | -79.0 | -84.3 | missed |
+| Supply pushing (MHz/V) | at most 20 | 6.43 | 7.53 | 9.69 | 3.58 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 25.6 | 35.9 | 42.0 | 10.2 | open |
+| First ripple sideband (dBc, transistors) | | -39.8 | -36.9 | -35.5 | -47.8 | |
+| Largest terminal-pair voltage (V) | at most 1.95 | 1.926 | 1.920 | 1.923 | 1.926 | met |
 
 The mismatch rows ran 20 fixed-seed samples at tt. The quadrature error stayed at or
-under 0.97 degrees (limit 2.5), Q led I by no less than 89.03 degrees at 100 ns, and
-start-up took at most 10.96 ns. The quadrature error moves by 6.1 to 10.3 degrees per
-1 % of Q-to-I inductance (`skew`, `deg_per_pct`). The 2.44 GHz setting found by `push`
-and `pn` is band 2 at VTUNE 0.931 V at tt, band 1 at 0.673 V at ss_hot, band 1 at
-0.797 V at ss_cold and band 4 at 0.807 V at ff_cold. The wider pair and the 7.5 mA core
-that raised the start-up loop gain at ss_hot band 7 from 1.29 to 2.04 cost phase
-noise, from -119.6 to -112.4 dBc/Hz at tt. The varactor still folds near VTUNE 0.2 V
-at ss_cold, and pushing at 16 MHz misses its own row at the slow corners; both are on
-the pending list with their causes. The real-number model, the control logic and its
-flow are not built yet, so their rows are open.
+under 1.05 degrees (limit 2.5), Q led I by no less than 88.95 degrees at 100 ns, and
+start-up took at most 10.76 ns. Every varactor well now sits on VW, a ground-referred
+bias of about 1.40 V at tt from its own leg in the tail, which removed the Kvco fold
+at ss_cold (-11.4 to +6.59 MHz/V) but raised the static pushing (0.89 to 9.69 MHz/V at
+ss_cold, because VW still moves 0.18 to 0.21 V per volt of VDD) and the 16 MHz pushing,
+which now misses its own row at tt as well (10.0 to 25.6 MHz/V); phase noise at 1 MHz
+at tt moved from -112.4 to -111.5 dBc/Hz. The path of the ripple is the tank common mode
+through the coupling MIMs to the varactor gates (failure 38). The real-number model, the
+control logic and its flow are not built yet, so their rows are open.
 
-The same run spent the bench times below, each bench's runs summed over the four
-corners (one ngspice process per run, so wall time is CPU time).
+The whole clean-clone run took 65.8 minutes of wall time on the two cores and
+127.2 CPU-minutes (user), including pytest, the drawn core's DRC, LVS, extraction,
+its two benches and both planted faults. The bench times below are from the earlier
+eight-core run of commit 69a3bf3 (before the well bias), each bench's runs summed over
+the four corners (one ngspice process per run, so wall time is CPU time).
 
 | Bench | Runs at each corner | Time, four corners | Longest corner |
 |-------|---------------------|--------------------|----------------|
@@ -123,9 +125,9 @@ corners (one ngspice process per run, so wall time is CPU time).
 | pn | search, 10 injection runs, noise and AC runs | 26.2 min | 7.9 min |
 | stress | one 195 ns sequence at each of the corner's supply and vdd_max | 6.5 min | 1.9 min |
 
-The whole `.ci/run` took 14.8 minutes of wall time and 96.5 CPU-minutes, of which
+That eight-core run took 14.8 minutes of wall time and 96.5 CPU-minutes, of which
 `signoff/nesqo_core.toml` (DRC, LVS, extraction and the core bench) took about 3
-minutes. It was not run on a 2-core machine.
+minutes. Commit 212bba2 was run on two cores only.
 
 ## 5. Drawn core
 
@@ -141,15 +143,16 @@ every finger is a device, back into one instance per device, with the capacitors
 Magic's flat netlist, and that netlist is the one that `signoff/nesqo_core.toml` judges
 and simulates. `make layout-plot` makes the picture above from the built GDS.
 
-`signoff run signoff/nesqo_core.toml` on this tree (before the final CI run) passed
-DRC (KLayout deck and Magic), LVS, extraction, `core_power` (13.71 mW at tt,
-extracted) and its planted layout fault, and ended SIGNOFF OPEN on one row of the
-project's own: the bench `tank` reads the I and Q cores' differential tank capacitance
-as 293.60 and 300.08 fF (extracted), 6.48 fF apart against 2. The same bench finds up
-to 543 fF of extracted load on one tank node, where the floorplan allowed 80 fF of
-wiring (failure 36). With that load the extracted core runs at 2.086 GHz in band 4 at
-tt, so the whole circuit's benches still simulate the schematic core with its
-estimated wire loads; the pending list carries that rule.
+In the two-core clean-clone run of commit 212bba2, `signoff run
+signoff/nesqo_core.toml` passed DRC (KLayout deck and Magic), LVS, extraction,
+`core_power` (13.76 mW at tt, extracted) and its planted layout fault, and ended
+SIGNOFF OPEN on one row of the project's own: the bench `tank` reads the I and Q
+cores' differential tank capacitance as 293.60 and 300.08 fF (extracted), 6.48 fF
+apart against 2. The same bench finds up to 543 fF of extracted load on one tank node,
+where the floorplan allowed 80 fF of wiring (failure 36). With that load, before the
+well bias, the extracted core ran at 2.086 GHz in band 4 at tt, so the whole circuit's
+benches still simulate the schematic core with its estimated wire loads; the pending
+list carries that rule.
 
 ## 6. Use
 
