@@ -4,7 +4,8 @@
 """Flatten Magic's hierarchical netlist of the drawn core and merge the
 fingers of each generated MOS back into one instance (nf, total W, summed
 junction areas and perimeters). The capacitors are those of Magic's flat
-netlist, which sums them per pair of nets; every one is kept."""
+netlist, one per pair of nets, with the substrate's share moved from the
+VBS well to VSS."""
 
 import re
 import sys
@@ -99,8 +100,7 @@ def expand(name, cell, nets, out, prefix=True):
 
 def flat_capacitors(path):
     _, top = read_netlist(path)
-    return [(words[1], words[2], words[3]) for words in top
-            if words[0][0].upper() == "C" and words[1] != words[2]]
+    return [(words[1], words[2], words[3]) for words in top if words[0][0].upper() == "C"]
 
 
 def in_well(devices, well):
@@ -108,7 +108,7 @@ def in_well(devices, well):
     nets = set()
     for line in devices:
         words = line.split()
-        if MOS.match(words[5]) and words[4] == well:
+        if len(words) > 5 and MOS.match(words[5]) and words[4] == well:
             nets.update(words[1:4])
     return nets
 
@@ -116,7 +116,7 @@ def in_well(devices, well):
 def substrate_to_ground(caps, devices, well="VBS", ground="VSS"):
     """Magic writes every net's substrate capacitance to the VBS well (failure
     35). Only the nets of the devices in that well face it; for the rest it
-    is substrate, which the taps hold at VSS."""
+    is substrate, which the taps hold at VSS, so VSS's own share drops out."""
     inside = in_well(devices, well)
     moved = []
     for a, b, value in caps:

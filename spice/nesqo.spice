@@ -26,6 +26,7 @@ cw_s2   xcore.s2  VSS 10f
 cw_s3   xcore.s3  VSS 10f
 cw_s4   xcore.s4  VSS 10f
 cw_vbs  xcore.vbs VSS 20f
+cw_vw   xcore.vw  VSS 20f
 cw_vbm  VBM       VSS 20f
 
 * LO buffers
