@@ -127,7 +127,9 @@ the four corners (one ngspice process per run, so wall time is CPU time).
 
 That eight-core run took 14.8 minutes of wall time and 96.5 CPU-minutes, of which
 `signoff/nesqo_core.toml` (DRC, LVS, extraction and the core bench) took about 3
-minutes. Commit 212bba2 was run on two cores only.
+minutes. A clean-clone `.ci/run` of commit 3f79a35 (a 20 fF wire estimate on VW added)
+on all eight cores took 17.2 minutes of wall time and 112.8 CPU-minutes, with the same
+verdicts and rows open.
 
 ## 5. Drawn core
 
