@@ -5,7 +5,6 @@ nesqo osc bench: whole QVCO at band 4, VTUNE 0.9 V
 .param ten=1n b0=0 b1=0 b2=1 vtune=0.9 sig=4u
 .include ../spice/ind_q10.spice
 .include ../spice/mixer_lo.spice
-.include ../spice/nesqo_core.spice
 .include ../spice/nesqo.spice
 .include pins.spice
 vvt   vt_drv  0  {vtune}

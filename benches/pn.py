@@ -3,6 +3,7 @@
 # pn.py  phase-noise estimate from the ISF and .noise densities
 # ----------------------------------------------------------------------
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -38,15 +39,18 @@ OFFSETS = (1e5, 1e6)
 HARMONICS = 3
 KEEP = 1e-4
 
-GROUPS = (
-    ("xdut.xcore.xpair", "switching pairs"),
-    ("xdut.xcore.xfol", "followers"),
-    ("xdut.xcore.xtail", "tail and bias"),
-    ("xdut.xcore.xvar", "varactors"),
-    ("xdut.xcore.xband", "band switches"),
-    ("xdut.xl_", "inductor loss"),
-    ("xdut.xbuf", "LO buffers"),
-)
+# Device paths by block, schematic names first and then the extracted
+# core's, where every device of the core sits in xcore itself.
+CORE = r"xdut\.xcore\."
+GROUPS = tuple((re.compile(pattern), group) for pattern, group in (
+    (CORE + r"(xpair|xxm_s\d)", "switching pairs"),
+    (CORE + r"(xfol|xxf_s\d)", "followers"),
+    (CORE + r"(xvar|xxmv[pn]\d+_[iq]|xxr[mg][pn]_[iq])", "varactors"),
+    (CORE + r"(xband|xxms\d_[iq]|xxm[pn][ab]\d_[iq]|xxr[pn]\d_[iq])", "band switches"),
+    (CORE + r"(xtail|xxm|xxr)", "tail and bias"),
+    (r"xdut\.xl_", "inductor loss"),
+    (r"xdut\.xbuf", "LO buffers"),
+))
 
 
 @dataclass
@@ -223,8 +227,8 @@ def channels(elements):
 
 def group_of(element):
     path = element.split(".", 1)[-1]
-    for prefix, group in GROUPS:
-        if path.startswith(prefix):
+    for pattern, group in GROUPS:
+        if pattern.match(path):
             return group
     return "other"
 

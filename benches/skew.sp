@@ -5,7 +5,6 @@ nesqo skew bench: Q tank inductors 0.1 % above the I tank's, band 4
 .param ten=1n b0=0 b1=0 b2=1 vtune=0.9 sig=0
 .include ../spice/ind_q10.spice
 .include ../spice/mixer_lo.spice
-.include ../spice/nesqo_core.spice
 .include ../spice/nesqo.spice
 .include pins.spice
 vvt   vt_drv  0  {vtune}

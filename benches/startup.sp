@@ -5,7 +5,6 @@ nesqo startup bench: EN edge at 2 ns, growth from the circuit's own noise
 .param ten=2n b0=0 b1=0 b2=1 vtune=0.9 sig=0
 .include ../spice/ind_q10.spice
 .include ../spice/mixer_lo.spice
-.include ../spice/nesqo_core.spice
 .include ../spice/nesqo.spice
 .include pins.spice
 vvt   vt_drv  0  {vtune}

@@ -7,7 +7,6 @@ nesqo startup at the tuning edges: band 7 at VTUNE 1.6 V and band 0 at 0.2 V
 .param ten=2n b0=1 b1=1 b2=1 vtune=1.6 sig=0
 .include ../spice/ind_q10.spice
 .include ../spice/mixer_lo.spice
-.include ../spice/nesqo_core.spice
 .include ../spice/nesqo.spice
 .include pins.spice
 vvt   vt_drv  0  {vtune}

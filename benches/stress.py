@@ -6,7 +6,7 @@ import os
 from nesqo import netlist, sim, wave
 
 TOP = "xdut vdd 0 iref en b0 b1 b2 vtune ip in qp qn nesqo"
-LEVELS = ("spice/ind_q10.spice", "spice/nesqo_core.spice", "spice/nesqo.spice")
+LEVELS = ("spice/ind_q10.spice", "spice/nesqo.spice")
 SAMPLE = 10e-12     # linearize grid, within 2 mV of a 2.44 GHz peak
 EDGE = 200e-12
 

@@ -318,8 +318,8 @@ not change it. ``layout/merge_fingers.py`` now takes the capacitors from the
 flat netlist, one per pair of nets, and moves a net's capacitance to VBS onto
 VSS unless the net belongs to a device in that well.
 
-36. The drawn core loads each tank node with about 540 fF (open)
----------------------------------------------------------------
+36. The drawn core loaded each tank node with about 540 fF
+----------------------------------------------------------
 
 The bench ``tank`` reads 469 fF from IPT to the rest of the core plus 61 fF to
 INT, 543 fF at most on one node, against the 80 fF of wiring that the
@@ -338,6 +338,15 @@ and straps of its 864 fingers), behind the coupling MIMs. Fix, not done: a
 floorplan whose tall columns (tail bias, MIM banks, band resistors) are split
 so that the tank joins low, on rows next to its devices, and the band bank
 and varactors resized against the extracted tank.
+
+Fix: the four tank nets and every inner net shared between columns join on
+metal5 rows at the height that their straps already reach (the weighted
+median of their strap heights), so no track climbs to the rows above the
+tallest column; only supply, bias and control ports keep metal4 rows at the
+top. The bench ``tank`` then read 322 to 353 fF to ground per tank node
+(extracted), of which about 105 fF is the coupling MIMs' own fringe to the
+coupling midpoint, in series with the varactors. The span that this still
+cost was won back in the band bank and the varactors (failure 39).
 
 37. A well leg off the PG mirror followed VDD
 ---------------------------------------------
@@ -373,3 +382,70 @@ RG, halving it, took the gate ripple to 0.064 and the figure only to
 local Kvco at the 2.44 GHz setting, so the next attempt is a flatter C-V, for
 example half of each bank's gates on a small positive ground-referred bias so
 that the two halves step at different VTUNE.
+
+39. The extracted tank lost its span and its quadrature
+--------------------------------------------------------
+
+With the rows of failure 36, ``tune`` on the extracted core read 2.296 GHz at
+most at ss_hot (band 0, VTUNE 0.2 V) and 2.155 GHz at least at ff_cold, a
+capacitance ratio of 1.14 across the corners where the 1.5 % aims need 1.21,
+against 1.34 on the schematic. Scratch runs of that ss_hot point with classes
+of extracted capacitors taken out of the netlist read 2.294 GHz with all of
+them, 2.675 with none (2.687 for the schematic without wire loads), 2.429
+without those on the tank nodes, 2.362 without those on the varactor
+midpoints and gates, and 2.546 without those on the band switch nodes. Each
+open unit's switch nodes carried about 110 fF: 55 fF across the switch (29 fF
+of it between the 26 fingers of the 187 um device itself, the rest two
+adjacent tracks some 240 um long up to rows above the bank), and 25 fF to the
+next unit's nodes. An open unit then held about half of its closed value.
+
+Fix, in steps timed with the same scratch point (extracted, ss_hot band 0 at
+0.2 V, and ff_cold band 7 at 1.6 V): the band units at the bottom of the MIM
+column with each switch level with its unit, the switch nodes' tracks grouped
+by phase with quiet tracks between the groups, and the bias resistors
+turned so that their switch-node ends face the switches (2.351 GHz); the
+switch from 187 to 130 um, 18 fingers (switch nodes now 60 to 84 fF); the
+two fixed tank MIMs removed (wiring took their place); the varactors from 16
+to 8 per side, which also halves Kvco (2.606 and 2.253 GHz). ``tune`` on the
+extracted core then read f_high 2.616 GHz at ss_hot, 2.605 at ss_cold and
+2.666 at tt, and f_low 2.145 GHz at ss_hot, 2.078 at ss_cold and 2.182 at tt,
+with Kvco at least 6.25 MHz/V (ss_cold) and monotonic everywhere (``signoff
+sim`` of tune at each corner).
+
+The same extraction had Q leading by 87.55 degrees at tt (band 4, ``osc``)
+and 85.16 at ss_hot (``startup_edge``). The tank rows, stacked I, Q, I, Q
+eight um apart, coupled the cores by 8.0 to 8.5 fF per adjacent pair, and the
+differential sum of that coupling, (IPT,QPT) + (INT,QNT) - (IPT,QNT) - (INT,QPT),
+was 8.4 fF: a capacitive path between the cores beside the followers. Each
+core's rows now stack together and the two pairs 28 um apart: the cross
+coupling is 0.2 to 0.8 fF per pair and its differential sum 0.47 fF. The
+order and the gap (16, 20, 24, 28 and 32 um tried) were chosen with the bench
+``tank``, which reads the I and Q cores' differential tank capacitance as
+191.71 and 193.41 fF, 1.70 fF apart (its row asks at most 2).
+
+40. A tall isolated well tapped at its bottom only
+--------------------------------------------------
+
+With the switches level with their MIMs, the band switches' deep n-well grew to
+about 195 um, and Magic's DRC flagged the top 38 um of its n-well ring under
+nwell.4 (every n-well needs a metal-connected tap), though the ring is one
+shape with a tap at its bottom corner. Each ring now has a second tap at its
+top corner, strapped to the same net, and DRC passes.
+
+41. Band inputs kicked past the supply by the drawn wiring
+----------------------------------------------------------
+
+``stress`` on the extracted core read 2.09 to 2.13 V (limit 1.95) between VDD
+and B1 at the gate of a band driver's first inverter: the port rows ran in
+name order, B0, B1 and B2 on neighbouring metal4 rows 1 um apart across the
+core, with 54 and 51 fF from B1 to B0 and B2, and their tracks were neighbours
+in the switch column too, so an edge on one input, driven through the bench's
+1 kOhm, pushed the next below ground. With the rows and tracks separated, the
+first inverter's output (W 1 and 0.5 um) took the kick from the 7 fF track of
+its own input and read 1.97 to 2.02 V. The port rows now run EN, NBUF, IREF,
+VBM, VTUNE, B2, VSS, B0, VDD, B1, each band input between a supply and a stiff
+net; in the switch column each band input and each first inverter output lies
+between a quiet track and an empty track place; and the first inverter is 4
+and 2 um. ``stress`` then read 1.934 to 1.939 V at the four corners (``signoff
+sim`` of stress, extracted), the tail's EN switch (MSO) being the worst
+device.

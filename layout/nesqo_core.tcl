@@ -16,13 +16,12 @@ set fol_w       44     ;# 0.4 of the pair device
 set fol_nf      22
 set var_w       216    ;# 16 per side keep the body network off the Q
 set var_nf      54
-set var_count   16
+set var_count   8      ;# half of 16, for the span of the drawn tank
 set var_well    VW     ;# ground-referred well bias keeps the C-V monotonic
 set band_units  {0 1 1 2 2 2 2}  ;# band bit of each switched unit, binary weights
 set band_unit   9.77   ;# one LSB about 0.118 pF closed minus open
-set band_sw_w   187    ;# closed-switch Q against the larger unit MIM
-set band_sw_nf  26
-set fix_mim     3.2    ;# fixed tank MIMs cut to widen the span
+set band_sw_w   130    ;# open-switch nodes light, band 7 still swings at ss_hot
+set band_sw_nf  18
 set tail_w      300    ;# 1.875 mA per branch from the 1:18.75 mirror
 set tail_nf     75
 set casc_w      152    ;# Rout over 20k at ss_cold
@@ -35,7 +34,13 @@ set md_nf       48
 #-----------------------------------------------------------------------
 set track_pitch 1.2    ;# metal3 tracks, 0.5 wide
 set row_pitch   2.0    ;# metal4 rows, 1.0 wide
-set tank_pitch  8.0    ;# tank rows apart, for low I/Q coupling skew
+set tank_pitch  8.0    ;# one core's tank rows apart
+set core_gap    28.0   ;# the I rows to the Q rows: little coupling between the cores
+# The Q rows lie higher, over other parts of the columns, and loaded the Q
+# tank more: Q led by 87.12 degrees at tt with no trim. 60 um on each I row
+# gave 89.95 (osc at tt, band 4, extracted; 0 to 120 um tried, failure 39).
+set tank_trim   {IPT 60 INT 60 QPT 0 QNT 0}  ;# um of metal5 past a tank row's outer track
+set m5_pitch    3.2    ;# metal5 rows, 1.6 wide and 1.6 apart
 set strap_w     0.26
 set device_gap  2.0
 set dnw_margin  3.0    ;# devices to the deep n-well edge
@@ -49,8 +54,17 @@ load nesqo_core
 #-----------------------------------------------------------------------
 proc grid {v} {return [format %.3f [expr {round($v / 0.005) * 0.005}]]}
 
-proc rect {layer x0 y0 x1 y1} {
+# While the Q bank is drawn, flip holds its mirror axis: it is drawn at
+# the I bank's coordinates and every shape lands at axis - x.
+set flip 0
+proc area {x0 y0 x1 y1} {
+    global flip
+    if {$flip} {lassign [list [expr {$flip - $x1}] [expr {$flip - $x0}]] x0 x1}
     box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
     paint $layer
 }
 
@@ -125,6 +139,13 @@ proc generate {inst device x y args} {
             dict lappend moved $layer [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
         }
     }
+    global flip
+    if {$flip} {
+        # the cell flips about its own centre, then moves to its mirror place
+        sideways
+        set shift [expr {$flip - ([lindex $placed 0] + [lindex $placed 2]) * 0.005}]
+        if {$shift > 0} {move e [grid $shift]um} elseif {$shift < 0} {move w [grid [expr {-$shift}]]um}
+    }
     select clear
     set bbox [lmap v $placed {expr {$v * 0.005}}]
     global col current
@@ -146,12 +167,20 @@ proc column {name x ntracks} {
     set col($name,max) $ntracks
     set col($name,dev) [expr {$x + $ntracks * $track_pitch + 3.0}]
     set col($name,y) 0.0
+    set col($name,m4) {}
 }
 
 # Tank tracks are taken first, in the order of the cross alone, so that
 # a source node or VDD keeps each I track off its Q neighbour.
 proc reserve {name nets} {
-    foreach net $nets {track $name $net}
+    global col
+    foreach net $nets {
+        if {$net eq "-"} {
+            incr col($name,n)   ;# an empty track place
+        } else {
+            track $name $net
+        }
+    }
 }
 
 proc track {name net} {
@@ -282,6 +311,7 @@ proc mim {name inst w l top bottom} {
     set yt [expr {($cy0 + $cy1) / 2}]
     set tx [track $name $top]
     rect metal4 [expr {$tx - 0.3}] [expr {$yt - 0.5}] [expr {$cx0 + 1.0}] [expr {$yt + 0.5}]
+    lappend col($name,m4) [list [expr {$tx - 0.3}] [expr {$yt - 0.5}] [expr {$cx0 + 1.0}] [expr {$yt + 0.5}] $top]
     via via3 $tx $yt
     lappend col($name,span,$top) $yt
 
@@ -291,6 +321,7 @@ proc mim {name inst w l top bottom} {
     set bx [track $name $bottom]
     rect metal4 $vx0 [expr {$yb - 0.5}] $vx1 $vy1
     rect metal4 [expr {$bx - 0.3}] [expr {$yb - 0.5}] $vx1 [expr {$yb + 0.5}]
+    lappend col($name,m4) [list [expr {$bx - 0.3}] [expr {$yb - 0.5}] $vx1 [expr {$yb + 0.5}] $bottom]
     via via3 $bx $yb
     lappend col($name,span,$bottom) $yb
 
@@ -326,17 +357,20 @@ proc res {name inst w l a b {x 0} {y 0}} {
 proc dnwell {name x0 y0 x1 y1 net} {
     rect dnwell $x0 $y0 $x1 $y1
     rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
-    box values [grid [expr {$x0 + 1.5}]]um [grid [expr {$y0 + 1.5}]]um [grid [expr {$x1 - 1.5}]]um [grid [expr {$y1 - 1.5}]]um
+    area [expr {$x0 + 1.5}] [expr {$y0 + 1.5}] [expr {$x1 - 1.5}] [expr {$y1 - 1.5}]
     erase nwell
-    set ty [expr {$y0 + 0.5}]
+    # a tap at the bottom and one at the top: Magic's nwell.4 check flagged
+    # the top of a tall ring tapped at its bottom only (failure 40)
     set tx [expr {$x0 + 2.5}]
-    rect nsubdiff [expr {$tx - 0.4}] [expr {$ty - 0.3}] [expr {$tx + 0.4}] [expr {$ty + 0.3}]
-    rect locali [expr {$tx - 0.3}] [expr {$ty - 0.2}] [expr {$tx + 0.3}] [expr {$ty + 0.2}]
-    via nsubdiffcont $tx $ty 0.17
-    rect metal1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
-    via viali $tx $ty
-    via via1 $tx $ty
-    strap $name $net $tx $ty
+    foreach ty [list [expr {$y0 + 0.5}] [expr {$y1 - 0.5}]] {
+        rect nsubdiff [expr {$tx - 0.4}] [expr {$ty - 0.3}] [expr {$tx + 0.4}] [expr {$ty + 0.3}]
+        rect locali [expr {$tx - 0.3}] [expr {$ty - 0.2}] [expr {$tx + 0.3}] [expr {$ty + 0.2}]
+        via nsubdiffcont $tx $ty 0.17
+        rect metal1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+        via viali $tx $ty
+        via via1 $tx $ty
+        strap $name $net $tx $ty
+    }
 }
 
 # resistors side by side, each a strap pitch above the last
@@ -363,13 +397,15 @@ proc mimarray {name inst w l n top bottom} {
     }
 }
 
-# devices of one isolated p-well, stacked, inside a deep n-well
-proc well {name ring devices} {
+# devices of one isolated p-well, stacked, inside a deep n-well; a
+# device given a height starts no lower than it
+proc well {name ring devices {heights {}}} {
     global col dnw_margin dnw_space
     set y0 [expr {$col($name,y) + 1.0}]
     set col($name,y) [expr {$y0 + $dnw_margin}]
     set x1 0
-    foreach d $devices {
+    foreach d $devices h $heights {
+        if {$h ne ""} {set col($name,y) [expr {max($col($name,y), $h)}]}
         set bbox [mos $name {*}$d]
         set x1 [expr {max($x1, [lindex $bbox 2])}]
     }
@@ -393,44 +429,66 @@ proc varactors {name side} {
     }
 }
 
-# coupling, fixed and band MIMs of one bank, top plates on the tank
+# coupling and band MIMs of one bank, top plates on the tank
 proc bank_caps {name side tp tn} {
-    global band_unit fix_mim
+    global band_unit
+    # tracks in order of phase, so that only one pair of neighbours swings
+    # in opposition
+    set nets [list $tp]
+    for {set u 1} {$u <= 7} {incr u} {lappend nets ${side}_XP$u}
+    lappend nets ${side}_MP ${side}_GP ${side}_GN ${side}_MN
+    for {set u 7} {$u >= 1} {incr u -1} {lappend nets ${side}_XN$u}
+    reserve $name [lappend nets $tn]
+    # band units at the bottom, level with their switches
+    for {set u 1} {$u <= 7} {incr u} {
+        mim $name xcp${u}_$side $band_unit $band_unit $tp ${side}_XP$u
+        mim $name xcn${u}_$side $band_unit $band_unit $tn ${side}_XN$u
+    }
     foreach half {P N} tank [list $tp $tn] {
         for {set i 1} {$i <= 2} {incr i} {
             mim $name xct${half}${i}_$side 24 24 $tank ${side}_M$half
             mim $name xcg${half}${i}_$side 24 24 ${side}_M$half ${side}_G$half
         }
     }
-    mim $name xcfix1_$side $fix_mim $fix_mim $tp $tn
-    mim $name xcfix2_$side $fix_mim $fix_mim $tn $tp
-    for {set u 1} {$u <= 7} {incr u} {
-        mim $name xcp${u}_$side $band_unit $band_unit $tp ${side}_XP$u
-        mim $name xcn${u}_$side $band_unit $band_unit $tn ${side}_XN$u
-    }
 }
 
 # band switches in one well at VBS, their drivers and bias resistors
-proc bank_switches {name side} {
-    global band_units band_sw_w band_sw_nf
+proc bank_switches {name side caps} {
+    global band_units band_sw_w band_sw_nf col
+    # The switch nodes' tracks are grouped by phase. Each band input and
+    # each first inverter output lies between a quiet track and an empty
+    # place, and three empty places keep the last one off the switch nodes
+    # (failure 41).
+    set nets {}
+    for {set u 1} {$u <= 7} {incr u} {lappend nets ${side}_XP$u}
+    lappend nets ${side}_G0 ${side}_G1 ${side}_G2 VBS B0 - ${side}_NB0 VSS \
+        B1 - ${side}_NB1 VDD B2 - ${side}_NB2 - - -
+    for {set u 7} {$u >= 1} {incr u -1} {lappend nets ${side}_XN$u}
+    reserve $name $nets
+    # each switch level with its unit's MIMs, so that XP and XN stay short
     set devices {}
+    set heights {}
     for {set u 1} {$u <= 7} {incr u} {
         lappend devices [list xms${u}_$side nfet_01v8 $band_sw_w 0.15 $band_sw_nf \
             ${side}_G[lindex $band_units [expr {$u - 1}]] ${side}_XP$u ${side}_XN$u VBS]
+        lappend heights [expr {[tcl::mathfunc::min {*}$col($caps,span,${side}_XN$u)] - 2.0}]
     }
-    well $name VDD $devices
+    well $name VDD $devices $heights
+    # bias resistors next, their switch-node ends at the bottom
+    set row {}
+    for {set u 1} {$u <= 7} {incr u} {
+        lappend row [list xrp${u}_$side 0.35 99.5 ${side}_XP$u VBS]
+        lappend row [list xrn${u}_$side 0.35 99.5 ${side}_XN$u VBS]
+    }
+    resrow $name $row
     for {set k 0} {$k <= 2} {incr k} {
-        mos $name xmpa${k}_$side pfet_01v8 1 0.15 1 B$k ${side}_NB$k VDD VDD
-        mos $name xmna${k}_$side nfet_01v8 0.5 0.15 1 B$k VSS ${side}_NB$k VSS 1
+        # first inverter 4/2 um: its output holds against the kick of the
+        # band input's edge through the wiring (failure 41)
+        mos $name xmpa${k}_$side pfet_01v8 4 0.15 1 B$k ${side}_NB$k VDD VDD
+        mos $name xmna${k}_$side nfet_01v8 2 0.15 1 B$k VSS ${side}_NB$k VSS 1
         mos $name xmpb${k}_$side pfet_01v8 12 0.15 2 ${side}_NB$k ${side}_G$k VDD VDD
         mos $name xmnb${k}_$side nfet_01v8 4 0.15 2 ${side}_NB$k ${side}_G$k VSS VSS
     }
-    set row {}
-    for {set u 1} {$u <= 7} {incr u} {
-        lappend row [list xrp${u}_$side 0.35 99.5 VBS ${side}_XP$u]
-        lappend row [list xrn${u}_$side 0.35 99.5 VBS ${side}_XN$u]
-    }
-    resrow $name $row
     set row {}
     foreach half {P N} {
         lappend row [list xrm${half}_$side 0.35 19.1 VBM ${side}_M$half]
@@ -517,27 +575,51 @@ proc tail_caps {name} {
 #-----------------------------------------------------------------------
 # Floorplan
 #-----------------------------------------------------------------------
-# I bank at the left, Q bank its mirror in column order at the right,
-# the cross and the tail bias in the middle. Each cross column stands on
-# the tail half that feeds its two source nodes, so S1..S4 stay short.
+# I bank at the left and Q bank at the right, the cross in the middle
+# with the tail bias between its halves, so that every tank row crosses
+# the same columns. Each cross column stands on the tail half that feeds
+# its two source nodes, so S1..S4 stay short. The Q bank and x2 are drawn
+# as the I bank and x1, at their coordinates, and land as their mirror
+# images about one axis, so that each tank row is its partner's image
+# wherever the rows do not cross the tail bias.
 set ports {VDD VSS IREF EN B0 B1 B2 VTUNE IPT INT QPT QNT VBM NBUF}
 set plan {
     vi   4  {varactors vi I}
     mi  24  {bank_caps mi I IPT INT}
-    bi  40  {bank_switches bi I}
+    bi  40  {bank_switches bi I mi}
     x1  18  {reserve x1 {QNT QPT S4 IPT VDD INT S1}; tail_half x1 {4 1}; cross x1 {S4 QNT QPT IPT} {S1 IPT INT QPT} {S1 S2}}
-    x2  18  {reserve x2 {IPT INT S2 QNT VDD QPT S3}; tail_half x2 {2 3}; cross x2 {S2 INT IPT QNT} {S3 QPT QNT INT} {S3 S4}}
     t2  32  {tail_bias t2}
     t3   8  {tail_caps t3}
-    bq  40  {bank_switches bq Q}
-    mq  24  {bank_caps mq Q QPT QNT}
+    x2  18  {reserve x2 {IPT INT S2 QNT VDD QPT S3}; tail_half x2 {2 3}; cross x2 {S2 INT IPT QNT} {S3 QPT QNT INT} {S3 S4}}
     vq   4  {varactors vq Q}
+    mq  24  {bank_caps mq Q QPT QNT}
+    bq  40  {bank_switches bq Q mq}
 }
+# each mirrored column and the column whose image it is
+set mirrored {x2 x1 vq vi mq mi bq bi}
+set far 20000.0
 set x 0.0
 foreach {name ntracks body} $plan {
+    if {[dict exists $mirrored $name]} {
+        if {!$flip} {
+            # the axis puts x2, the image of x1, 8 um right of t3
+            set axis [expr {$x + $col(x1,right)}]
+            set flip [expr {$axis + $far}]
+        }
+        # drawn far off, since Magic places no cell on an exact copy of itself
+        set x [expr {$col([dict get $mirrored $name],x) + $far}]
+    }
     column $name $x $ntracks
     eval $body
     set x [expr {$col($name,right) + 8.0}]
+}
+# the mirrored columns' tracks, read in drawn coordinates, map as the shapes did
+set axis $flip
+set flip 0
+proc mx {name x} {
+    global mirrored axis
+    if {[dict exists $mirrored $name]} {return [expr {$axis - $x}]}
+    return $x
 }
 
 #-----------------------------------------------------------------------
@@ -551,32 +633,148 @@ set shared {}
 foreach name $col(all) {
     foreach net $col($name,nets) {dict lappend shared $net $name}
 }
-# Tank rows sit on top, spread wide so that their couplings stay small.
-set tanks {QNT QPT INT IPT}
+
+# Supply, bias and control ports join on metal4 rows above the columns.
+# The tank rows stack upwards, each core's pair together and the cores
+# core_gap apart, so that the rows couple the cores by well under 1 fF.
+# Of the orders and gaps (16 to 32 um) tried with the tank bench, this
+# gave the closest differential tank capacitances (failure 39).
+set tanks {IPT INT QPT QNT}
 set rows {}
+set low {}
 foreach net [lsort [dict keys $shared]] {
     if {$net in $tanks} continue
-    if {[llength [dict get $shared $net]] > 1 || $net in $ports} {lappend rows $net}
+    if {$net in $ports} {
+        lappend rows $net
+    } elseif {[llength [dict get $shared $net]] > 1} {
+        lappend low $net
+    }
 }
+# Port rows run the core's width 1 um apart, about 50 fF between
+# neighbours, so each band input lies between a supply and a stiff net
+# (failure 41).
+set order {EN NBUF IREF VBM VTUNE B2 VSS B0 VDD B1}
+if {[lsort $order] ne [lsort $rows]} {error "port rows $rows are not the rows ordered: $order"}
+set rows $order
 set y $top
 foreach net $rows {set row($net) [set y [expr {$y + $row_pitch}]]}
-foreach net $tanks {set row($net) [set y [expr {$y + $tank_pitch}]]}
-lappend rows {*}$tanks
+
+# The tanks and every inner net shared between columns join on metal5
+# rows at the height that their straps already reach, so that no track
+# climbs to the rows above the tallest column (failure 36).
+proc reach_cost {spans y} {
+    set cost 0.0
+    foreach s $spans {
+        lassign $s lo hi
+        set cost [expr {$cost + max(0.0, $lo - $y, $y - $hi)}]
+    }
+    return $cost
+}
+
+# a metal5 row at height y for net, tracks at xs, is clear of every row
+# placed and of every other net's metal4 beside a track's via stack
+proc clear {net y x0 x1} {
+    global placed tanks col shared m5_pitch tank_pitch
+    foreach p $placed {
+        lassign $p other py px0 px1
+        set pitch [expr {$net in $tanks && $other in $tanks ? $tank_pitch : $m5_pitch}]
+        if {$x0 < $px1 + 1.6 && $px0 < $x1 + 1.6 && abs($y - $py) < $pitch} {return 0}
+    }
+    foreach name [dict get $shared $net] {
+        set tx [mx $name $col($name,t,$net)]
+        foreach r $col($name,m4) {
+            lassign $r a b c d owner
+            if {$owner eq $net} continue
+            lassign [lsort -real [list [mx $name $a] [mx $name $c]]] a c
+            if {$a < $tx + 0.89 && $tx - 0.89 < $c && $b < $y + 0.89 && $y - 0.89 < $d} {return 0}
+        }
+    }
+    return 1
+}
+
+set placed {}
+foreach net [concat $tanks $low] {
+    set spans {}
+    set xs {}
+    foreach name [dict get $shared $net] {
+        lappend spans [list [tcl::mathfunc::min {*}$col($name,span,$net)] [tcl::mathfunc::max {*}$col($name,span,$net)]]
+        lappend xs [mx $name $col($name,t,$net)]
+    }
+    set best {}
+    foreach s $spans {
+        foreach y $s {
+            set c [reach_cost $spans $y]
+            if {$best eq "" || $c < [lindex $best 1]} {set best [list $y $c]}
+        }
+    }
+    set rx0 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}]
+    set rx1 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}]
+    # trim: a tank row runs on past its outer track, over its own bank
+    if {[dict exists $tank_trim $net]} {
+        set extra [dict get $tank_trim $net]
+        if {[string index $net 0] eq "I"} {
+            set rx0 [expr {$rx0 - $extra}]
+        } else {
+            set rx1 [expr {$rx1 + $extra}]
+        }
+    }
+    set y0 [lindex $best 0]
+    if {$net in $tanks && [info exists stack]} {
+        # each tank row stacks above the one before it, the far core's
+        # rows further off
+        set step [expr {[string index $net 0] eq [string index $below 0] ? $tank_pitch : $core_gap}]
+        for {set k 0} {$k < 2000} {incr k} {
+            set y [expr {$stack + $step + $k * 0.4}]
+            if {[clear $net $y $rx0 $rx1]} break
+        }
+    } else {
+        for {set k 0} {$k < 2000} {incr k} {
+            set y [expr {$y0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.4}]
+            if {[clear $net $y $rx0 $rx1]} break
+        }
+    }
+    if {$net in $tanks} {
+        set stack $y
+        set below $net
+    }
+    if {$k == 2000} {error "no metal5 row height for $net"}
+    lappend placed [list $net $y $rx0 $rx1]
+    set row($net) $y
+    set upper($net) 1
+}
 
 foreach name $col(all) {
     foreach net $col($name,nets) {
         set tx $col($name,t,$net)
         set y0 [expr {[tcl::mathfunc::min {*}$col($name,span,$net)] - 0.3}]
+        set y1 [expr {[tcl::mathfunc::max {*}$col($name,span,$net)] + 0.3}]
         if {[info exists row($net)]} {
-            set y1 [expr {$row($net) + 0.5}]
-            via via3 $tx $row($net)
-        } else {
-            set y1 [expr {[tcl::mathfunc::max {*}$col($name,span,$net)] + 0.3}]
+            set y0 [expr {min($y0, $row($net) - 0.3)}]
+            set y1 [expr {max($y1, $row($net) + 0.5)}]
         }
+        set tx [mx $name $tx]
         rect metal3 [expr {$tx - 0.25}] $y0 [expr {$tx + 0.25}] $y1
-        lappend reach($net) $tx
         set spot($net) [list $tx [expr {$y0 + 0.5}]]
     }
+}
+
+# vias from each track to its row
+foreach name $col(all) {
+    foreach net $col($name,nets) {
+        set tx [mx $name $col($name,t,$net)]
+        if {[info exists row($net)]} {
+            via via3 $tx $row($net)
+            if {[info exists upper($net)]} {
+                box values [grid [expr {$tx - 0.59}]]um [grid [expr {$row($net) - 0.59}]]um [grid [expr {$tx + 0.59}]]um [grid [expr {$row($net) + 0.59}]]um
+                paint via4
+            }
+        }
+        lappend reach($net) $tx
+    }
+}
+foreach p $placed {
+    lassign $p net y px0 px1
+    rect metal5 $px0 [expr {$y - 0.8}] $px1 [expr {$y + 0.8}]
 }
 
 # rows run between their outer tracks; VSS is labelled at the right side
@@ -589,9 +787,15 @@ foreach net $rows {
 set index 0
 foreach net $ports {
     set y $row($net)
-    set x [expr {$net eq "VSS" ? $x1($net) - 1.0 : $x0($net)}]
-    box values [grid $x]um [grid [expr {$y - 0.5}]]um [grid [expr {$x + 1.0}]]um [grid [expr {$y + 0.5}]]um
-    label $net c metal4
+    if {[info exists upper($net)]} {
+        set x [lindex [lsearch -index 0 -inline $placed $net] 2]
+        box values [grid $x]um [grid [expr {$y - 0.8}]]um [grid [expr {$x + 1.6}]]um [grid [expr {$y + 0.8}]]um
+        label $net c metal5
+    } else {
+        set x [expr {$net eq "VSS" ? $x1($net) - 1.0 : $x0($net)}]
+        box values [grid $x]um [grid [expr {$y - 0.5}]]um [grid [expr {$x + 1.0}]]um [grid [expr {$y + 0.5}]]um
+        label $net c metal4
+    }
     port make [incr index]
 }
 

@@ -14,7 +14,7 @@ import numpy as np
 from nesqo import MeasurementError, measure, wave
 
 ROOT = Path(__file__).resolve().parent.parent
-CIRCUIT = ("spice/ind_q10.spice", "spice/mixer_lo.spice", "spice/nesqo_core.spice", "spice/nesqo.spice")
+CIRCUIT = ("spice/ind_q10.spice", "spice/mixer_lo.spice", "spice/nesqo.spice")
 PINS = "benches/pins.spice"
 OUTPUT_PINS = ("ip", "in")
 

@@ -25,15 +25,7 @@ xvar_q QPT QNT VTUNE VBM VSS VW nesqo_var
 xband_i IPT INT B0 B1 B2 VBS VDD VSS nesqo_band
 xband_q QPT QNT B0 B1 B2 VBS VDD VSS nesqo_band
 
-* fixed tank capacitance
-* Across the tank, never to VSS, because a tank node reaches 2.61 V at
-* ff_cold. Each pair is drawn anti-parallel so both sides see the same
-* bottom-plate parasitic. 2 x 0.024 pF across is about 0.1 pF per side,
-* cut from 0.5 pF because the doubled wiring estimate and the wider pair
-* took f_high at ss_hot below 2.52 GHz.
-xcfix_i1 IPT INT sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
-xcfix_i2 INT IPT sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
-xcfix_q1 QPT QNT sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
-xcfix_q2 QNT QPT sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+* No fixed tank capacitance: the drawn core's wiring takes its place
+* (failure 39).
 
 .ends nesqo_core

@@ -16,7 +16,7 @@ C {devices/ipin.sym} -350 -410 0 0 {name=p6 lab=VBS}
 C {devices/iopin.sym} -350 -380 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -350 -350 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA0
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l10 sig_type=std_logic lab=NB0}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l11 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNA0
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -94,9 +94,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -150 0 0 {name=CN1 model=cap_mim_m3_1 W=9.
 C {devices/lab_pin.sym} 520 -180 0 1 {name=l27 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l28 sig_type=std_logic lab=XN1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS1
-W=187
+W=130
 L=0.15
-nf=26
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 520 120 0 1 {name=l36 sig_type=std_logic lab=XN1}
 C {devices/lab_pin.sym} 520 180 0 1 {name=l37 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 150 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 390 0 0 {name=MPA1
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 20 420 0 1 {name=l40 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l41 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 510 0 0 {name=MNA1
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -198,9 +198,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 300 0 0 {name=CN2 model=cap_mim_m3_1 W=9.7
 C {devices/lab_pin.sym} 520 270 0 1 {name=l57 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l58 sig_type=std_logic lab=XN2}
 C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=MS2
-W=187
+W=130
 L=0.15
-nf=26
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -230,9 +230,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 300 0 0 {name=CN3 model=cap_mim_m3_1 W=9.7
 C {devices/lab_pin.sym} 880 270 0 1 {name=l71 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 880 330 0 1 {name=l72 sig_type=std_logic lab=XN3}
 C {sky130_fd_pr/nfet_01v8.sym} 760 450 0 0 {name=MS3
-W=187
+W=130
 L=0.15
-nf=26
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 880 570 0 1 {name=l80 sig_type=std_logic lab=XN3}
 C {devices/lab_pin.sym} 880 630 0 1 {name=l81 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=MPA2
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l84 sig_type=std_logic lab=NB2}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l85 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNA2
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -334,9 +334,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 750 0 0 {name=CN4 model=cap_mim_m3_1 W=9.7
 C {devices/lab_pin.sym} 520 720 0 1 {name=l101 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l102 sig_type=std_logic lab=XN4}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS4
-W=187
+W=130
 L=0.15
-nf=26
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -366,9 +366,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 750 0 0 {name=CN5 model=cap_mim_m3_1 W=9.7
 C {devices/lab_pin.sym} 880 720 0 1 {name=l115 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 880 780 0 1 {name=l116 sig_type=std_logic lab=XN5}
 C {sky130_fd_pr/nfet_01v8.sym} 760 900 0 0 {name=MS5
-W=187
+W=130
 L=0.15
-nf=26
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -398,9 +398,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CN6 model=cap_mim_m3_1 W=9.
 C {devices/lab_pin.sym} 1240 720 0 1 {name=l129 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1240 780 0 1 {name=l130 sig_type=std_logic lab=XN6}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 900 0 0 {name=MS6
-W=187
+W=130
 L=0.15
-nf=26
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -430,9 +430,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 750 0 0 {name=CN7 model=cap_mim_m3_1 W=9.
 C {devices/lab_pin.sym} 1600 720 0 1 {name=l143 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 1600 780 0 1 {name=l144 sig_type=std_logic lab=XN7}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 900 0 0 {name=MS7
-W=187
+W=130
 L=0.15
-nf=26
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -458,7 +458,10 @@ C {devices/lab_pin.sym} 1580 1050 0 0 {name=l154 sig_type=std_logic lab=VSS}
 T {CP, CN 9.77 x 9.77 um (0.197 pF): one LSB is about 0.118 pF closed minus open at tt,
 1.3 times the old unit, to widen the span for the 80 fF wiring estimate.
 Top plate (c0) on the tank, so the met3 bottom plate loads the switch node} 400 -260 0 0 0.25 0.25 {}
-T {MS W=187 L=0.15: 1.64 times the old 114 um for a MIM 1.3 times larger, so a closed
-bit keeps a Q of 23 at ss_hot (18 before) and 48 at tt. Isolated p-well with body at VBS} 400 1250 0 0 0.25 0.25 {}
+T {MS W=130 L=0.15: 187 um gave the drawn switch nodes about 90 fF each, half of it
+across the switch, so an open unit held too much of the tank (failure 39); 130 um keeps
+band 7 at ss_hot near 0.95 V of swing. Isolated p-well with body at VBS} 400 1250 0 0 0.25 0.25 {}
 T {RP, RN 100k: far above the 1 kOhm reactance at XP and XN when open} 400 1330 0 0 0.25 0.25 {}
 T {Bit k repeats the unit 2^k times and shares one driver} 0 1380 0 0 0.25 0.25 {}
+T {MPA, MNA 4 and 2 um: the first inverter output holds against the band input edge
+coupled through the drawn wiring (failure 41)} 0 1420 0 0 0.25 0.25 {}

@@ -177,157 +177,14 @@ C {devices/lab_pin.sym} 1140 -90 0 1 {name=l48 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1140 -30 0 1 {name=l49 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 1100 -60 0 0 {name=l50 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1140 -60 0 1 {name=l51 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MVP9
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l52 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l53 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l54 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l55 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 160 80 0 0 {name=MVP10
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 50 0 1 {name=l56 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 180 110 0 1 {name=l57 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 140 80 0 0 {name=l58 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 180 80 0 1 {name=l59 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 320 80 0 0 {name=MVP11
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 340 50 0 1 {name=l60 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 340 110 0 1 {name=l61 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 300 80 0 0 {name=l62 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 340 80 0 1 {name=l63 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 480 80 0 0 {name=MVP12
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 50 0 1 {name=l64 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 500 110 0 1 {name=l65 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 460 80 0 0 {name=l66 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 500 80 0 1 {name=l67 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 640 80 0 0 {name=MVP13
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 50 0 1 {name=l68 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 660 110 0 1 {name=l69 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 620 80 0 0 {name=l70 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 660 80 0 1 {name=l71 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 800 80 0 0 {name=MVP14
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 50 0 1 {name=l72 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 820 110 0 1 {name=l73 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 780 80 0 0 {name=l74 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 820 80 0 1 {name=l75 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 960 80 0 0 {name=MVP15
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 50 0 1 {name=l76 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 980 110 0 1 {name=l77 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 940 80 0 0 {name=l78 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 980 80 0 1 {name=l79 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 80 0 0 {name=MVP16
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 50 0 1 {name=l80 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1140 110 0 1 {name=l81 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1100 80 0 0 {name=l82 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 1140 80 0 1 {name=l83 sig_type=std_logic lab=VW}
 T {CT, CG: two 24 x 24 um plates per position, 2.33 pF,
 top plate (c0) on the tank and on MP, so the met3 bottom plate
 loads only MP and the quiet gate} 0 -500 0 0 0.25 0.25 {}
 T {RM 20k, RG 1k: far above the 14 Ohm reactance at MP and GP.
 RG puts the gate corner near 34 MHz, so a 16 MHz supply ripple that
 comes through the MIMs is partly shunted before it reaches the gate.} 480 -420 0 0 0.25 0.25 {}
-T {16 x W=216 L=0.15 per side: 2.27 pF at VTUNE 0.2 V, gate swing 0.24 V at A = 0.72 V.
+T {8 x W=216 L=0.15 per side: half the first cut's 16, so that the band bank's
+off-state capacitance and the drawn core's wiring leave the span wide enough (failure 39).
 Repeated rather than one wide device, because the kit model has fixed
 50 Ohm body resistors per instance and no bin above W = 1010 um.} 0 250 0 0 0.25 0.25 {}
 T {Wells at VW (about 1.45 V from the tail), not at VTUNE: with the body at VTUNE
@@ -497,148 +354,4 @@ C {devices/lab_pin.sym} 2540 -90 0 1 {name=l126 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2540 -30 0 1 {name=l127 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 2500 -60 0 0 {name=l128 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2540 -60 0 1 {name=l129 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 80 0 0 {name=MVN9
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 50 0 1 {name=l130 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1420 110 0 1 {name=l131 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1380 80 0 0 {name=l132 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1420 80 0 1 {name=l133 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 80 0 0 {name=MVN10
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 50 0 1 {name=l134 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1580 110 0 1 {name=l135 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1540 80 0 0 {name=l136 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1580 80 0 1 {name=l137 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 80 0 0 {name=MVN11
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 50 0 1 {name=l138 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1740 110 0 1 {name=l139 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1700 80 0 0 {name=l140 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1740 80 0 1 {name=l141 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 80 0 0 {name=MVN12
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1900 50 0 1 {name=l142 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1900 110 0 1 {name=l143 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 1860 80 0 0 {name=l144 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1900 80 0 1 {name=l145 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 80 0 0 {name=MVN13
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2060 50 0 1 {name=l146 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2060 110 0 1 {name=l147 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2020 80 0 0 {name=l148 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2060 80 0 1 {name=l149 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 80 0 0 {name=MVN14
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 50 0 1 {name=l150 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2220 110 0 1 {name=l151 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2180 80 0 0 {name=l152 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2220 80 0 1 {name=l153 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 80 0 0 {name=MVN15
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2380 50 0 1 {name=l154 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2380 110 0 1 {name=l155 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2340 80 0 0 {name=l156 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2380 80 0 1 {name=l157 sig_type=std_logic lab=VW}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 80 0 0 {name=MVN16
-W=216
-L=0.15
-nf=54
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2540 50 0 1 {name=l158 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2540 110 0 1 {name=l159 sig_type=std_logic lab=VTUNE}
-C {devices/lab_pin.sym} 2500 80 0 0 {name=l160 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 2540 80 0 1 {name=l161 sig_type=std_logic lab=VW}
 T {TN side mirrors the TP side} 1400 -500 0 0 0.25 0.25 {}

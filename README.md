@@ -27,7 +27,7 @@ The figure shows one tank side per inductor half and the follower wiring.
  VDD ─────┬────────┬──────────── centre taps ─────────────┬────────┬──────
         L_IP     L_IN        (ind_q10, outside the core)  L_QP     L_QN
           │IPT     │INT                                    │QPT     │QNT
-   var_I, band_I, fixed C                         var_Q, band_Q, fixed C
+   var_I, band_I                                  var_Q, band_Q
    M1 d=IPT g=INT s=S1    M2 d=INT g=IPT s=S2    M3 d=QPT g=QNT s=S3    M4 d=QNT g=QPT s=S4
           S1 ──CDEG── S2                                 S3 ──CDEG── S4
    F1 g=QPT s=S1  F2 g=QNT s=S2                   F3 g=INT s=S3  F4 g=IPT s=S4  (drains at VDD)
@@ -44,11 +44,12 @@ above them are hand-written SPICE in `spice/`.
 |------|------|---------|
 | `nesqo_pair` | xschem | M1 and M2 nfet_01v8 (W 110 um, L 0.15 um), bodies at their own sources, CDEG as two anti-parallel cap_mim_m3_1 halves of 0.32 pF |
 | `nesqo_follower` | xschem | one nfet_01v8 (W 44 um), drain at VDD, body at source |
-| `nesqo_var` | xschem | inversion-mode pfet_01v8 varactors (S = D = VTUNE, wells at VW), gates at VSS through poly, two series MIMs with the midpoint at VBM |
-| `nesqo_band` | xschem | three binary bits of 9.77 um MIM units with their top plates on the tank, differential nfet_01v8 switches (W 187 um) with body at VBS, gate drivers on VDD |
+| `nesqo_var` | xschem | eight inversion-mode pfet_01v8 varactors per side (W 216 um each, S = D = VTUNE, wells at VW), gates at VSS through poly, two series MIMs with the midpoint at VBM |
+| `nesqo_band` | xschem | three binary bits of 9.77 um MIM units with their top plates on the tank, differential nfet_01v8 switches (W 130 um) with body at VBS, gate drivers on VDD |
 | `nesqo_tail` | xschem | cascoded mirror into T1 to T4 of 1.875 mA each, RC filter on the mirror gate, EN gating, always-on VBM, varactor well (VW, about 1.45 V) and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
 | `nesqo_buf` | xschem | CML pair, MIM-coupled inputs biased from VBM, poly loads, 1.2 mA tail gated by EN, 65 fF on the EN inverter's output against the EN edge's kick |
-| `nesqo_core` | SPICE | both pairs, four followers, tail, varactors, band banks, fixed tank MIMs (the drawn block), and estimated wire loads of 81 fF per tank node |
+| `nesqo_core` | SPICE | both pairs, four followers, tail, varactors and band banks: the drawn block, which every bench simulates from its extraction |
+| `nesqo_core_wired` | SPICE | the schematic core with estimated wire loads of 81 fF per tank node, for the schematic power bench only (`spice/nesqo_wires.spice`) |
 | `nesqo` | SPICE | the IP: core, four inductor halves and two buffers |
 | `ind_q10` | SPICE model | 2.0 nH tank half with series R for Q = 10 at 2.44 GHz and met5's tc1 |
 | `mixer_lo` | SPICE model | next stage: a Gilbert mixer's LO port, two nfet_01v8 pairs on 0.25 mA tails, poly loads, 30 fF per pin |
