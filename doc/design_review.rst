@@ -178,9 +178,10 @@ for the change, and each names the run that covers it.
 
 The first cut was reviewed from its netlists, benches and one whole run on the
 schematic. The table gives each finding and the run that covers it now. Runs
-named here are ``signoff sim`` or ``signoff run`` of ``signoff/nesqo.toml`` on
-the schematic, with the estimated wire loads; the core is not yet simulated
-from its layout.
+named in the fixes of RV1 to RV9 are ``signoff sim`` or ``signoff run`` of
+``signoff/nesqo.toml`` on the schematic with the estimated wire loads, made
+before the core was simulated from its layout; every bench named in the last
+column now runs with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +212,14 @@ from its layout.
      - blocks tune_high
      - Every varactor and band MIM turned top plate to the tank, CDEG in
        anti-parallel halves, the tank wire estimate raised from 40 to 81 fF,
-       band unit 1.3 times larger, fixed tank MIMs cut.
+       band unit 1.3 times larger, fixed tank MIMs cut. The extraction then
+       showed the band switch nodes as the larger load (failure 39): the
+       switches now sit level with their MIMs with their tracks grouped by
+       phase, the switch is 130 um, the fixed tank MIMs are gone and the
+       varactors are halved. ``tune`` on the extracted core reads f_high
+       2.605 GHz at ss_cold and 2.616 at ss_hot, and f_low 2.250 GHz at
+       ff_cold (``signoff sim`` of tune at each corner, before the last
+       routing changes of failures 39 and 41).
      - ``tune`` at every corner prints ``low_margin_pct`` and
        ``high_margin_pct`` against the 1.5 % aim.
    * - RV3
@@ -297,7 +305,10 @@ from its layout.
        devices and 935 capacitors, against 5,168 devices in Magic's flat
        netlist). ngspice alone runs the ``core`` deck at tt in 27 s on one
        core against 20.7 s for the schematic; the 53 s first timed included
-       signoff's own extraction and match.
+       signoff's own extraction and match. Magic writes no capacitor on the
+       four source nodes S1 to S4, which are isolated p-wells, though its
+       .ext lists some 24 to 74 fF on each; the merged netlist lacks them
+       too (listed in the pending file as ``source-node-caps``).
    * - RP2
      - A patch to the schematic alone misses once the core is drawn.
      - no fault caught
@@ -316,15 +327,19 @@ from its layout.
      - false imbalance
      - Judge each core's differential tank capacitance.
      - Bench ``tank`` of ``signoff/nesqo_core.toml`` (``nesqo/tank.py``, with
-       a known-answer test) and row ``tank_balance``: 293.60 fF for I against
-       300.08 fF for Q, 6.48 fF apart against 2 (pending). It also prints
-       543 fF of load on one tank node against the 80 fF allowed, the reason
-       that the benches still run the schematic core (failure 36).
+       a known-answer test) and row ``tank_balance``: 3.39 fF apart against 2
+       (pending). The bench counts every other net as ground, and balanced
+       on it alone the extracted core had Q leading by 79 to 87 degrees at
+       tt, so the core is balanced on the simulated phase: a 2 x 2 um MIM
+       from each I tank node to VDD and 40 um of metal5 trim on each Q row
+       (failure 43). ``osc``, ``startup``, ``startup_edge`` and ``skew``
+       hold the phase at every corner.
    * - RP5
      - Schematic power leaves CI once the core is simulated from its layout.
      - a bound unchecked
-     - The wire loads live in ``spice/nesqo.spice``, which LVS does not
-       read, and ``osc`` keeps the wired schematic while the core stays
-       schematic in ``signoff/nesqo.toml``.
-     - ``osc`` row ``power`` at tt; the own bench waits for the extracted
-       core in ``signoff/nesqo.toml``.
+     - The wire loads live in ``spice/nesqo_wires.spice``, a wrapper of the
+       schematic core that LVS does not read, and the command bench
+       ``power_sch`` puts it in place of the drawn core beside the buffers.
+     - Row ``power_schematic`` (``power_sch.p_mw``, at most 20 mW at tt):
+       18.14 mW in a ``signoff sim`` at tt; ``osc`` row ``power`` holds the
+       extracted figure (17.86 mW).

@@ -449,3 +449,47 @@ between a quiet track and an empty track place; and the first inverter is 4
 and 2 um. ``stress`` then read 1.934 to 1.939 V at the four corners (``signoff
 sim`` of stress, extracted), the tail's EN switch (MSO) being the worst
 device.
+
+42. The source nodes' capacitance was missing from the extraction
+-----------------------------------------------------------------
+
+Magic's netlists, flat and hierarchical, hold no capacitor on S1 to S4, the four
+source nodes, each of which is an isolated p-well with its devices' bodies on
+it, though the top cell's .ext lists 24 to 74 fF of coupling on each. So the
+first extracted runs left those nodes bare. ``layout/merge_fingers.py`` now adds
+the top cell's .ext capacitors on any net that Magic's netlist leaves without a
+capacitor, and that node's own substrate share to VSS (31 to 81 fF per source
+node); the caps inside the device cells on those nets are still left out, and
+30.84 fF of .ext capacitance to nets that the merged netlist does not name
+(well nodes) is skipped, as the script prints. With them in, the rows of S2
+and S4 showed 26 fF to QPT and 23 fF to IPT: a capacitive path from each core's
+tank into the other's source node, beside the follower. Source-node rows now
+keep 16 um from tank rows and from the other pair's source rows, each cross
+column holds one degeneration MIM of each pair, so that all four source nodes
+run between the columns alike (73 to 87 fF each), and in the cross columns a
+supply track or an empty place separates source tracks from tank tracks. The
+phase that this left is failure 43.
+
+43. Q lagging by 10 degrees on the extracted core
+-------------------------------------------------
+
+With the source nodes' capacitance in (failure 42), ``osc`` at tt on the
+extracted core had Q leading by 79.4 to 80.9 degrees. Scratch runs of that deck
+with classes of extracted capacitors taken out read 89.98 degrees without the
+tank nodes' capacitors, 86.27 with only their capacitors to VSS and VDD kept,
+and 85.6 without the source nodes' capacitors: the Q tank and the Q pair's
+source nodes carry more, about 9 to 14 fF more to VSS on each Q tank node,
+because every Q row lies above its I partner and crosses other parts of the
+columns. Moving the VW row 16 um off the tank rows gained 1.4 degrees. Metal5
+stubs on the I rows moved the phase by about 0.05 degree per um and would have
+needed some 190 um beyond the core's edge. Each I tank node now has the kit's
+smallest MIM (2 x 2 um) to VDD, in the schematic too: 90.70 degrees at tt (scratch
+``osc``, extracted), where 2.5 um gave 92.94. That left Q leading by 93.10
+degrees at ss_cold with band 7 at 1.6 V or band 0 at 0.2 V (``startup_edge``),
+so each Q tank row now also runs 40 um of metal5 past its outer track as a fine
+trim: ``signoff sim`` of ``osc`` at tt read 88.99 degrees, and of
+``startup_edge`` 88.84 at tt, 89.28 at ss_hot, 91.57 at ss_cold and 88.79 at
+ff_cold (extracted). The bench ``tank``, which counts only parasitic
+capacitors and every other net as ground, reads the two cores' differential
+tank capacitance 3.39 fF apart against its row's 2: that figure and the
+simulated phase disagree in sign here, so the row stays on the pending list.

@@ -5,7 +5,8 @@
 fingers of each generated MOS back into one instance (nf, total W, summed
 junction areas and perimeters). The capacitors are those of Magic's flat
 netlist, one per pair of nets, with the substrate's share moved from the
-VBS well to VSS."""
+VBS well to VSS, and those of the top cell's .ext on nets that Magic's
+netlists leave without any."""
 
 import re
 import sys
@@ -129,6 +130,29 @@ def substrate_to_ground(caps, devices, well="VBS", ground="VSS"):
     return moved
 
 
+def ext_capacitors(path, written, known, ground="VSS"):
+    """Top-cell capacitors of Magic's .ext on nets that its netlists leave
+    without any capacitor: the isolated p-wells of the source nodes
+    (failure 42). Each node's own substrate share goes to ground. Values in
+    the .ext are in aF; a partner net unknown to the netlist is skipped."""
+    have = {net for a, b, _ in written for net in (a, b)}
+    wanted = lambda net: net in known and net not in have
+    found, skipped = [], 0.0
+    with open(path) as file:
+        for line in file:
+            words = line.split()
+            if len(words) >= 4 and words[0] == "cap":
+                a, b, value = words[1].strip('"'), words[2].strip('"'), float(words[3]) * 1e-18
+                if wanted(a) or wanted(b):
+                    if a in known and b in known:
+                        found.append((a, b, f"{value:.6g}"))
+                    else:
+                        skipped += value
+            elif len(words) >= 4 and words[0] == "node" and wanted(words[1].strip('"')):
+                found.append((words[1].strip('"'), ground, f"{float(words[3]) * 1e-18:.6g}"))
+    return found, skipped
+
+
 def main(source, flat, target):
     cells, _ = read_netlist(source)
     core = cells.pop("nesqo_core")
@@ -140,6 +164,11 @@ def main(source, flat, target):
         else:
             expand("top", {"ports": [], "lines": [words]}, [], out, prefix=False)
     out["caps"] = substrate_to_ground(flat_capacitors(flat), out["devices"])
+    known = {net for line in out["devices"] for net in split(line.split())[0]} | set(core["ports"])
+    added, skipped = ext_capacitors(re.sub(r"_magic\.spice$", ".ext", source), out["caps"], known)
+    out["caps"] += added
+    print(f"merge_fingers: {len(added)} capacitors from the .ext on nets with none in the netlist, "
+          f"{skipped * 1e15:.2f} fF to nets the netlist lacks skipped")
 
     with open(target, "w") as file:
         file.write("* nesqo_core extracted by Magic, fingers merged per device (layout/merge_fingers.py)\n")

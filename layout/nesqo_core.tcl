@@ -22,6 +22,8 @@ set band_units  {0 1 1 2 2 2 2}  ;# band bit of each switched unit, binary weigh
 set band_unit   9.77   ;# one LSB about 0.118 pF closed minus open
 set band_sw_w   130    ;# open-switch nodes light, band 7 still swings at ss_hot
 set band_sw_nf  18
+set trim_mim    {2.0 2.0}  ;# the smallest MIM; I tank nodes to VDD, since the Q rows load Q more (failure 43)
+set q_trim      40.0   ;# um of metal5 past each Q tank row's outer track, the fine trim (failure 43)
 set tail_w      300    ;# 1.875 mA per branch from the 1:18.75 mirror
 set tail_nf     75
 set casc_w      152    ;# Rout over 20k at ss_cold
@@ -36,10 +38,7 @@ set track_pitch 1.2    ;# metal3 tracks, 0.5 wide
 set row_pitch   2.0    ;# metal4 rows, 1.0 wide
 set tank_pitch  8.0    ;# one core's tank rows apart
 set core_gap    28.0   ;# the I rows to the Q rows: little coupling between the cores
-# The Q rows lie higher, over other parts of the columns, and loaded the Q
-# tank more: Q led by 87.12 degrees at tt with no trim. 60 um on each I row
-# gave 89.95 (osc at tt, band 4, extracted; 0 to 120 um tried, failure 39).
-set tank_trim   {IPT 60 INT 60 QPT 0 QNT 0}  ;# um of metal5 past a tank row's outer track
+set source_gap  16.0   ;# source-node rows to tank rows and to the other pair's, 26 fF at 3.2 (failure 42)
 set m5_pitch    3.2    ;# metal5 rows, 1.6 wide and 1.6 apart
 set strap_w     0.26
 set device_gap  2.0
@@ -431,7 +430,7 @@ proc varactors {name side} {
 
 # coupling and band MIMs of one bank, top plates on the tank
 proc bank_caps {name side tp tn} {
-    global band_unit
+    global band_unit trim_mim
     # tracks in order of phase, so that only one pair of neighbours swings
     # in opposition
     set nets [list $tp]
@@ -449,6 +448,11 @@ proc bank_caps {name side tp tn} {
             mim $name xct${half}${i}_$side 24 24 $tank ${side}_M$half
             mim $name xcg${half}${i}_$side 24 24 ${side}_M$half ${side}_G$half
         }
+    }
+    # the I bank alone holds the trim MIMs, top plates on the tank
+    if {$side eq "I"} {
+        mim $name xctrimP_$side {*}$trim_mim $tp VDD
+        mim $name xctrimN_$side {*}$trim_mim $tn VDD
     }
 }
 
@@ -498,7 +502,8 @@ proc bank_switches {name side caps} {
 }
 
 # one half of the cross: two source-node wells, each a switching device
-# with its follower, and one pair's degeneration MIMs
+# with its follower, and one degeneration MIM of each pair, so that all
+# four source nodes run between the halves alike (failure 42)
 proc cross {name lower upper cdeg} {
     global pair_w pair_nf pair_cdeg fol_w fol_nf
     foreach w [list $lower $upper] {
@@ -507,9 +512,10 @@ proc cross {name lower upper cdeg} {
             [list xm_$node nfet_01v8 $pair_w 0.15 $pair_nf $gate $drain $node $node] \
             [list xf_$node nfet_01v8 $fol_w 0.15 $fol_nf $follower_gate VDD $node $node]]
     }
-    lassign $cdeg a b
-    mim $name xcdeg1_$a $pair_cdeg $pair_cdeg $a $b
-    mim $name xcdeg2_$a $pair_cdeg $pair_cdeg $b $a
+    foreach plates $cdeg {
+        lassign $plates a b
+        mim $name xcdeg_${a}_$b $pair_cdeg $pair_cdeg $a $b
+    }
 }
 
 # one half of the tail below its cross column: the branches of that
@@ -587,10 +593,10 @@ set plan {
     vi   4  {varactors vi I}
     mi  24  {bank_caps mi I IPT INT}
     bi  40  {bank_switches bi I mi}
-    x1  18  {reserve x1 {QNT QPT S4 IPT VDD INT S1}; tail_half x1 {4 1}; cross x1 {S4 QNT QPT IPT} {S1 IPT INT QPT} {S1 S2}}
+    x1  22  {reserve x1 {QNT QPT VDD IPT INT VSS S1 S2 - S3 S4}; tail_half x1 {4 1}; cross x1 {S4 QNT QPT IPT} {S1 IPT INT QPT} {{S1 S2} {S4 S3}}}
     t2  32  {tail_bias t2}
     t3   8  {tail_caps t3}
-    x2  18  {reserve x2 {IPT INT S2 QNT VDD QPT S3}; tail_half x2 {2 3}; cross x2 {S2 INT IPT QNT} {S3 QPT QNT INT} {S3 S4}}
+    x2  22  {reserve x2 {IPT INT VDD QNT QPT VSS S3 S4 - S1 S2}; tail_half x2 {2 3}; cross x2 {S2 INT IPT QNT} {S3 QPT QNT INT} {{S3 S4} {S2 S1}}}
     vq   4  {varactors vq Q}
     mq  24  {bank_caps mq Q QPT QNT}
     bq  40  {bank_switches bq Q mq}
@@ -674,10 +680,19 @@ proc reach_cost {spans y} {
 # a metal5 row at height y for net, tracks at xs, is clear of every row
 # placed and of every other net's metal4 beside a track's via stack
 proc clear {net y x0 x1} {
-    global placed tanks col shared m5_pitch tank_pitch
+    global placed tanks col shared m5_pitch tank_pitch source_gap
+    set sources {S1 S2 S3 S4}
     foreach p $placed {
         lassign $p other py px0 px1
-        set pitch [expr {$net in $tanks && $other in $tanks ? $tank_pitch : $m5_pitch}]
+        set pitch $m5_pitch
+        if {$net in $tanks && $other in $tanks} {set pitch $tank_pitch}
+        if {(($net in $sources || $net eq "VW") && $other in $tanks) || ($net in $tanks && ($other in $sources || $other eq "VW"))} {
+            set pitch $source_gap
+        }
+        # the I pair's source nodes (S1, S2) and the Q pair's (S3, S4) apart too
+        if {$net in $sources && $other in $sources && ($net in {S1 S2}) != ($other in {S1 S2})} {
+            set pitch $source_gap
+        }
         if {$x0 < $px1 + 1.6 && $px0 < $x1 + 1.6 && abs($y - $py) < $pitch} {return 0}
     }
     foreach name [dict get $shared $net] {
@@ -709,15 +724,7 @@ foreach net [concat $tanks $low] {
     }
     set rx0 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}]
     set rx1 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}]
-    # trim: a tank row runs on past its outer track, over its own bank
-    if {[dict exists $tank_trim $net]} {
-        set extra [dict get $tank_trim $net]
-        if {[string index $net 0] eq "I"} {
-            set rx0 [expr {$rx0 - $extra}]
-        } else {
-            set rx1 [expr {$rx1 + $extra}]
-        }
-    }
+    if {$net in {QPT QNT}} {set rx1 [expr {$rx1 + $q_trim}]}
     set y0 [lindex $best 0]
     if {$net in $tanks && [info exists stack]} {
         # each tank row stacks above the one before it, the far core's
