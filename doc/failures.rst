@@ -493,3 +493,16 @@ ff_cold (extracted). The bench ``tank``, which counts only parasitic
 capacitors and every other net as ground, reads the two cores' differential
 tank capacitance 3.39 fF apart against its row's 2: that figure and the
 simulated phase disagree in sign here, so the row stays on the pending list.
+
+44. Phase noise at ff_cold on the extracted core (open)
+-------------------------------------------------------
+
+The clean-clone run of 0d185ec, the first with every bench on the extracted
+core, read the 1 MHz estimate at -109.48 dBc/Hz at ff_cold (band 4, VTUNE
+0.628 V) against -110, where the schematic with wire loads read -116.2; tt,
+ss_hot and ss_cold read -111.51, -116.01 and -113.08. At ff_cold the estimate
+puts 70 % in the tail and bias and 91 % in low-frequency noise, 93 % entering
+through the source nodes, whose extracted capacitance (failure 42) and split
+degeneration are new. Not mended yet: the next steps are to compare the
+source-node ISF with and without those capacitors and to weigh a larger tail
+filter against a longer tail device.

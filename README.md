@@ -69,93 +69,92 @@ The IP has the pins below.
 
 ## 4. Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 212bba2, pinned to
-two cores of this machine with `taskset -c 0,1`: `signoff run signoff/nesqo.toml` on the
-schematic (leaf cells from xschem, estimated wire loads of 81 fF per tank node, the core
-not yet simulated from its layout) at the four corners of the limits file. Phase noise
-is an estimate, from the impulse sensitivity function and `.noise` densities at the DC
-operating point. Rows marked open are on the pending list.
+The figures below come from one `.ci/run` on a clean clone of commit 0d185ec, pinned to
+six cores of this machine (`taskset -c 2-7`): `signoff run signoff/nesqo.toml` with the
+core simulated from its extraction (`build/layout/nesqo_core_merged.spice`, Magic's
+netlist with fingers merged) and the buffers from their schematic, at the four corners
+of the limits file. Phase noise is an estimate, from the impulse sensitivity function
+and `.noise` densities at the DC operating point. Rows marked open are on the pending
+list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |--------|-------|----|--------|---------|---------|--------|
-| LO swing lo_vpp (V) | at least 0.6 | 1.291 | 1.244 | 1.418 | 1.210 | met |
-| Supply power (mW) | at most 20, tt | 18.11 | | | | met |
-| Lowest frequency (GHz) | at most 2.36 | 2.180 | 2.105 | 2.065 | 2.275 | met |
-| Highest frequency (GHz) | at least 2.52 | 2.709 | 2.635 | 2.625 | 2.794 | met |
-| Margin under 2.36 GHz (%) | aim 1.5 | 8.26 | 12.12 | 14.30 | 3.76 | met |
-| Margin over 2.52 GHz (%) | aim 1.5 | 7.50 | 4.58 | 4.16 | 10.88 | met |
-| Smallest band overlap (MHz) | at least 0 | 56.7 | 77.3 | 72.5 | 40.4 | met |
-| Smallest Kvco (MHz/V, own row) | at least 5 | 27.8 | 51.26 | 6.59 | 13.77 | met |
-| Start-up, band 4, EN to 90 % (ns) | at most 100 | 10.9 | 16.4 | 14.7 | 8.5 | met |
-| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 12.4 | 23.7 | 17.0 | 9.0 | met |
-| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 90.00 | 89.99 | 89.99 | 90.00 | met |
-| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 89.97 | 89.95 | 89.95 | 89.98 | met |
-| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 0.95 | 0.87 | 1.03 | 0.58 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -111.5 | -114.9 | -112.9 | -116.2 | met |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -78.1 | -82.9 | -79.0 | -84.3 | missed |
-| Supply pushing (MHz/V) | at most 20 | 6.43 | 7.53 | 9.69 | 3.58 | met |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 25.6 | 35.9 | 42.0 | 10.2 | open |
-| First ripple sideband (dBc, transistors) | | -39.8 | -36.9 | -35.5 | -47.8 | |
-| Largest terminal-pair voltage (V) | at most 1.95 | 1.926 | 1.920 | 1.923 | 1.926 | met |
+| LO swing lo_vpp (V) | at least 0.6 | 1.233 | 1.156 | 1.365 | 1.161 | met |
+| Supply power, extracted core (mW) | at most 20, tt | 17.82 | | | | met |
+| Supply power, schematic core with wire loads (mW, own row) | at most 20, tt | 18.14 | | | | met |
+| Lowest frequency (GHz) | at most 2.36 | 2.168 | 2.127 | 2.066 | 2.241 | met |
+| Highest frequency (GHz) | at least 2.52 | 2.646 | 2.597 | 2.586 | 2.700 | met |
+| Margin under 2.36 GHz (%) | aim 1.5 | 8.86 | 10.94 | 14.21 | 5.33 | met |
+| Margin over 2.52 GHz (%) | aim 1.5 | 5.00 | 3.07 | 2.61 | 7.15 | met |
+| Smallest band overlap (MHz) | at least 0 | 67.8 | 83.5 | 73.9 | 47.5 | met |
+| Smallest Kvco (MHz/V, own row) | at least 5 | 24.34 | 42.95 | 6.07 | 13.72 | met |
+| Start-up, band 4, EN to 90 % (ns) | at most 100 | 11.8 | 17.8 | 17.0 | 9.5 | met |
+| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 13.9 | 25.9 | 19.3 | 9.7 | met |
+| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 88.99 | 89.84 | 89.76 | 88.73 | met |
+| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 88.84 | 89.28 | 91.57 | 88.79 | met |
+| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 2.05 | 1.00 | 1.40 | 2.00 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -111.5 | -116.0 | -113.1 | -109.5 | open |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -78.1 | -85.7 | -79.1 | -76.5 | missed |
+| Supply pushing (MHz/V) | at most 20 | 6.10 | 8.90 | 4.13 | 4.97 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 27.7 | 43.8 | 17.8 | 12.2 | open |
+| First ripple sideband (dBc, transistors) | | -39.2 | -35.2 | -43.0 | -46.3 | |
+| Largest terminal-pair voltage (V) | at most 1.95 | 1.935 | 1.936 | 1.939 | 1.934 | met |
 
-The mismatch rows ran 20 fixed-seed samples at tt. The quadrature error stayed at or
-under 1.05 degrees (limit 2.5), Q led I by no less than 88.95 degrees at 100 ns, and
-start-up took at most 10.76 ns. Every varactor well now sits on VW, a ground-referred
-bias of about 1.40 V at tt from its own leg in the tail, which removed the Kvco fold
-at ss_cold (-11.4 to +6.59 MHz/V) but raised the static pushing (0.89 to 9.69 MHz/V at
-ss_cold, because VW still moves 0.18 to 0.21 V per volt of VDD) and the 16 MHz pushing,
-which now misses its own row at tt as well (10.0 to 25.6 MHz/V); phase noise at 1 MHz
-at tt moved from -112.4 to -111.5 dBc/Hz. The path of the ripple is the tank common mode
-through the coupling MIMs to the varactor gates (failure 38). The real-number model, the
-control logic and its flow are not built yet, so their rows are open.
+The mismatch rows ran 20 fixed-seed samples at tt: the quadrature error stayed at or
+under 1.66 degrees (limit 2.5), Q led I by no less than 88.34 degrees at 100 ns, and
+start-up took at most 11.63 ns. In the same run `signoff/nesqo_core.toml` passed DRC,
+LVS, extraction, `core_power` (13.50 mW at tt, extracted) and its planted layout fault,
+and ended SIGNOFF OPEN on its own row `tank_balance` (3.39 fF against 2, failure 43).
+Against the schematic run of 212bba2 the extracted core costs 6.7 dB of 1 MHz phase
+noise at ff_cold (failure 44) and doubles the I/Q phase error with the inductor skew at
+tt (0.95 to 2.05 degrees), while halving the varactors halved Kvco and brought the 16 MHz
+pushing at ss_cold from 42.0 to 17.8 MHz/V; ss_hot (43.8) and tt (27.7) still miss it
+(failure 38). The real-number model, the control logic and its flow are not built yet,
+so their rows are open.
 
-The whole clean-clone run took 65.8 minutes of wall time on the two cores and
-127.2 CPU-minutes (user), including pytest, the drawn core's DRC, LVS, extraction,
-its two benches and both planted faults. The bench times below are from the earlier
-eight-core run of commit 69a3bf3 (before the well bias), each bench's runs summed over
-the four corners (one ngspice process per run, so wall time is CPU time).
+The six-core run took 24.3 minutes of wall time and 124.0 CPU-minutes (user and system),
+including pytest, the drawn core's DRC, LVS, extraction, its two benches and both
+planted faults. The bench times below are each bench's runs summed over the
+four corners in that run (one ngspice process per run, so wall time is CPU time).
 
 | Bench | Runs at each corner | Time, four corners | Longest corner |
 |-------|---------------------|--------------------|----------------|
-| osc | one 80 ns transient | 1.5 min | 0.4 min |
-| tune | 24 transients of 45 ns (90 ns where a point has not settled) | 22.0 min | 6.4 min |
-| startup | one 125 ns transient, and 20 samples at tt | 2.0 + 10.1 min | 0.5 min |
-| startup_edge | two 125 ns transients | 4.4 min | 1.2 min |
-| skew | one 80 ns transient | 1.8 min | 0.5 min |
-| push | band and VTUNE search, five 123 ns transients, one 185 ns ripple run | 21.3 min | 6.2 min |
-| pn | search, 10 injection runs, noise and AC runs | 26.2 min | 7.9 min |
-| stress | one 195 ns sequence at each of the corner's supply and vdd_max | 6.5 min | 1.9 min |
+| osc | one 80 ns transient | 1.7 min | 0.4 min |
+| tune | 24 transients of 45 ns (90 ns where a point has not settled) | 25.0 min | 6.4 min |
+| startup | one 125 ns transient, and 20 samples at tt | 2.3 + 13.2 min | 0.6 min |
+| startup_edge | two 125 ns transients | 4.9 min | 1.2 min |
+| skew | one 80 ns transient | 2.2 min | 0.6 min |
+| push | band and VTUNE search, five 123 ns transients, one 185 ns ripple run | 27.9 min | 7.7 min |
+| pn | search, 10 injection runs, noise and AC runs | 34.0 min | 9.0 min |
+| stress | one 195 ns sequence at each of the corner's supply and vdd_max | 7.4 min | 2.2 min |
+| power_sch | one 80 ns transient of the schematic core, at tt only | 0.4 min | 0.4 min |
 
-That eight-core run took 14.8 minutes of wall time and 96.5 CPU-minutes, of which
-`signoff/nesqo_core.toml` (DRC, LVS, extraction and the core bench) took about 3
-minutes. A clean-clone `.ci/run` of commit 3f79a35 (a 20 fF wire estimate on VW added)
-on all eight cores took 17.2 minutes of wall time and 112.8 CPU-minutes, with the same
-verdicts and rows open.
+The times are from the first and last file times of each run folder.
 
 ## 5. Drawn core
 
 ![Drawn core](doc/layout.png)
 
 `layout/nesqo_core.tcl` draws `nesqo_core` in one Magic batch script from the kit's
-device generators, with every wire drawn by the script. Each source node (S1 to S4)
-has its own deep n-well holding its switching device and follower, in a cross of S1 S3
-over S4 S2, with the tail split in two halves under the cross and dummies at both
-ends. The I and Q banks sit on either side in mirrored column order, and every MIM has
-its top plate on the tank. `layout/merge_fingers.py` turns Magic's extraction, in which
-every finger is a device, back into one instance per device, with the capacitors of
-Magic's flat netlist, and that netlist is the one that `signoff/nesqo_core.toml` judges
-and simulates. `make layout-plot` makes the picture above from the built GDS.
+device generators, with every wire drawn by the script (`make layout-plot` makes the
+picture above from the built GDS). Each source node (S1 to S4) has its own deep n-well
+holding its switching device and follower, in a cross of S1 S3 over S4 S2, with the
+tail split in two halves under the cross and dummies at both ends; each half of the
+cross holds one degeneration MIM of each pair. The Q bank and the right half of the
+cross are drawn as mirror images of the I bank and the left half. Every MIM has its
+top plate on the tank, and each band switch sits level with its unit's MIMs. Supply,
+bias and control ports join on metal4 rows above the columns; the tank nets and every
+inner net shared between columns join on metal5 rows at the height of their straps,
+each core's tank rows together and the two pairs 28 um apart. The Q rows lie above
+the I rows and load the Q tank more, so each I tank node has a 2 x 2 um MIM to VDD and
+each Q row 40 um of metal5 past its last track, both chosen on the simulated phase
+(failure 43).
 
-In the two-core clean-clone run of commit 212bba2, `signoff run
-signoff/nesqo_core.toml` passed DRC (KLayout deck and Magic), LVS, extraction,
-`core_power` (13.76 mW at tt, extracted) and its planted layout fault, and ended
-SIGNOFF OPEN on one row of the project's own: the bench `tank` reads the I and Q
-cores' differential tank capacitance as 293.60 and 300.08 fF (extracted), 6.48 fF
-apart against 2. The same bench finds up to 543 fF of extracted load on one tank node,
-where the floorplan allowed 80 fF of wiring (failure 36). With that load, before the
-well bias, the extracted core ran at 2.086 GHz in band 4 at tt, so the whole circuit's
-benches still simulate the schematic core with its estimated wire loads; the pending
-list carries that rule.
+`layout/merge_fingers.py` turns Magic's extraction, in which every finger is a
+device, back into one instance per device, with the capacitors of Magic's flat
+netlist and, for the source nodes, on which Magic's netlists write none, those of the
+top cell's .ext (failure 42). That netlist is the one that `signoff/nesqo_core.toml`
+judges and that every bench of `signoff/nesqo.toml` simulates.
 
 ## 6. Use
 
