@@ -217,9 +217,9 @@ column now runs with the extracted core.
        switches now sit level with their MIMs with their tracks grouped by
        phase, the switch is 130 um, the fixed tank MIMs are gone and the
        varactors are halved. ``tune`` on the extracted core reads f_high
-       2.605 GHz at ss_cold and 2.616 at ss_hot, and f_low 2.250 GHz at
-       ff_cold (``signoff sim`` of tune at each corner, before the last
-       routing changes of failures 39 and 41).
+       2.586 GHz at ss_cold (2.61 % over 2.52) and 2.597 at ss_hot, and
+       f_low 2.241 GHz at ff_cold (5.33 % under 2.36), in the clean-clone
+       run of 0d185ec.
      - ``tune`` at every corner prints ``low_margin_pct`` and
        ``high_margin_pct`` against the 1.5 % aim.
    * - RV3
@@ -249,9 +249,10 @@ column now runs with the extracted core.
        ripple on the varactor gate through the coupling MIMs: 0.138 of the
        VDD fundamental at the gate at ss_cold, which with the local Kvco of
        about 296 MHz/V accounts for the whole deviation (failure 38). The
-       well bias of RV1 is not a path (VW carries 0.017). Not mended: the
-       figures are 42.0 MHz/V at ss_cold and 35.9 at ss_hot with the wells
-       on VW.
+       well bias of RV1 is not a path (VW carries 0.017). Not mended: with
+       the wells on VW and the varactors halved (failure 39) the extracted
+       core reads 43.8 MHz/V at ss_hot, 27.7 at tt, 17.8 at ss_cold and
+       12.2 at ff_cold (clean-clone run of 0d185ec).
      - ``push`` runs the ripple and prints ``ripple_mhz_per_v`` and
        ``ripple_spur_dbc`` for the row ``ripple_push``.
    * - RV6
@@ -307,8 +308,10 @@ column now runs with the extracted core.
        core against 20.7 s for the schematic; the 53 s first timed included
        signoff's own extraction and match. Magic writes no capacitor on the
        four source nodes S1 to S4, which are isolated p-wells, though its
-       .ext lists some 24 to 74 fF on each; the merged netlist lacks them
-       too (listed in the pending file as ``source-node-caps``).
+       .ext lists some 24 to 74 fF on each; the merge now adds the top
+       cell's .ext capacitors on those nets (failure 42), while those inside
+       the device cells are still left out (pending item
+       ``source-node-caps``).
    * - RP2
      - A patch to the schematic alone misses once the core is drawn.
      - no fault caught

@@ -503,6 +503,11 @@ core, read the 1 MHz estimate at -109.48 dBc/Hz at ff_cold (band 4, VTUNE
 ss_hot and ss_cold read -111.51, -116.01 and -113.08. At ff_cold the estimate
 puts 70 % in the tail and bias and 91 % in low-frequency noise, 93 % entering
 through the source nodes, whose extracted capacitance (failure 42) and split
-degeneration are new. Not mended yet: the next steps are to compare the
-source-node ISF with and without those capacitors and to weigh a larger tail
-filter against a longer tail device.
+degeneration are new. A scratch ``signoff sim`` of pn at ff_cold with every
+capacitor on S1 to S4 taken out of the extracted netlist read -111.30 dBc/Hz
+(band 4, VTUNE 0.665 V), still 68 % tail and bias: the source nodes' wiring
+costs about 1.8 dB, the rest came with the drawn core's other loads. A trial
+with the tail filter MIMs doubled in the netlist alone could not run, since
+signoff matches the extraction against the schematic. Not mended yet: the next
+steps are shorter source rows and a larger tail filter or longer tail device,
+in schematic and layout together.
