@@ -90,7 +90,7 @@ layout-plot: build/layout/nesqo_core.gds layout/plot.py
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py $< doc/layout.png
 
 build/layout/nesqo_core_merged.spice: build/layout/nesqo_core_magic.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< build/layout/nesqo_core_flat.spice $@
+	$(PYTHON) layout/merge_fingers.py $< build/layout/nesqo_core_flat.spice build/layout/nesqo_core.ext $@
 
 #-----------------------------------------------------------------------
 # Tests and sign-off

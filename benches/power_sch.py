@@ -7,9 +7,8 @@
 # place of the drawn core; the buffers come through $SIGNOFF_NETLIST.
 from nesqo import sim
 
-CORE = ["build/xschem/nesqo_pair.spice", "build/xschem/nesqo_follower.spice",
-        "build/xschem/nesqo_var.spice", "build/xschem/nesqo_band.spice",
-        "build/xschem/nesqo_tail.spice", "spice/nesqo_core.spice", "spice/nesqo_wires.spice"]
+# the core's schematic as signoff/nesqo.toml names it for LVS (make layout)
+CORE = ["build/layout/nesqo_core.spice", "spice/nesqo_wires.spice"]
 START, STOP = 60e-9, 80e-9
 
 corner = sim.Corner.from_env()
@@ -21,7 +20,7 @@ if top.count(" nesqo_core\n") != 1:
 wired = corner.folder / "nesqo_wired.spice"
 wired.write_text(top.replace(" nesqo_core\n", " nesqo_core_wired\n"))
 
-circuit = ["spice/ind_q10.spice", "spice/mixer_lo.spice"] + CORE + [str(wired)]
+circuit = [level for level in sim.CIRCUIT if level != "spice/nesqo.spice"] + CORE + [str(wired)]
 deck = sim.write_deck(
     corner.folder / "power_sch.sp", "nesqo supply power, schematic core with wire loads",
     corner.includes(circuit), {"ten": sim.EN_EDGE, **sim.band_bits(4), "vtune": 0.9, "sig": 0},

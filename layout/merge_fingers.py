@@ -153,7 +153,7 @@ def ext_capacitors(path, written, known, ground="VSS"):
     return found, skipped
 
 
-def main(source, flat, target):
+def main(source, flat, ext, target):
     cells, _ = read_netlist(source)
     core = cells.pop("nesqo_core")
     out = {"devices": [], "caps": []}
@@ -165,7 +165,7 @@ def main(source, flat, target):
             expand("top", {"ports": [], "lines": [words]}, [], out, prefix=False)
     out["caps"] = substrate_to_ground(flat_capacitors(flat), out["devices"])
     known = {net for line in out["devices"] for net in split(line.split())[0]} | set(core["ports"])
-    added, skipped = ext_capacitors(re.sub(r"_magic\.spice$", ".ext", source), out["caps"], known)
+    added, skipped = ext_capacitors(ext, out["caps"], known)
     out["caps"] += added
     print(f"merge_fingers: {len(added)} capacitors from the .ext on nets with none in the netlist, "
           f"{skipped * 1e15:.2f} fF to nets the netlist lacks skipped")
@@ -181,4 +181,6 @@ def main(source, flat, target):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    if len(sys.argv) != 5:
+        sys.exit("usage: merge_fingers.py MAGIC_SPICE FLAT_SPICE TOP_EXT MERGED_SPICE")
+    main(*sys.argv[1:5])

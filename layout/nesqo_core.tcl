@@ -53,8 +53,9 @@ load nesqo_core
 #-----------------------------------------------------------------------
 proc grid {v} {return [format %.3f [expr {round($v / 0.005) * 0.005}]]}
 
-# While the Q bank is drawn, flip holds its mirror axis: it is drawn at
-# the I bank's coordinates and every shape lands at axis - x.
+# While a mirrored column (x2 and the Q bank) is drawn, flip holds the
+# mirror axis: it is drawn at its partner's coordinates, and every shape
+# lands at axis - x.
 set flip 0
 proc area {x0 y0 x1 y1} {
     global flip
