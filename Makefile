@@ -13,7 +13,7 @@ SAMPLES   ?= 0
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress blocks crossings layout layout-plot test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch blocks crossings layout layout-plot test check clean
 
 all: netlist
 
@@ -40,7 +40,8 @@ pydeps:
 #-----------------------------------------------------------------------
 # One bench at one corner
 #-----------------------------------------------------------------------
-osc tune startup startup_edge skew push pn stress: pydeps netlist
+# The core is simulated from its extraction, so every bench needs the layout.
+osc tune startup startup_edge skew push pn stress power_sch: pydeps netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # block benches at tt, each in its own run folder two levels down, with

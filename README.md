@@ -172,7 +172,7 @@ make osc            # the whole oscillator at tt, printing its figures
 make check          # netlists, layout, pytest, signoff run on each configuration, pending list
 ```
 
-`make tune`, `make startup`, `make startup_edge`, `make skew`, `make push`, `make pn` and
+`make tune`, `make startup`, `make startup_edge`, `make skew`, `make push`, `make pn`, `make power_sch` and
 `make stress` run one bench, `CORNER=ss_hot` picks another corner and `SAMPLES=20` adds
 the mismatch samples where a row asks for them. `make layout` builds the drawn core,
 its LVS schematic and the merged extraction in `build/layout/`. `make blocks` runs the
