@@ -118,7 +118,8 @@ planted faults. The same commit pinned to two cores (`taskset -c 0,1`) took 62.4
 and 122.2 CPU-minutes, with the same figures; both ended SIGNOFF FAIL only because the
 phase-noise row at ff_cold was not yet on the pending list. With it listed, a six-core
 clean-clone `.ci/run` of commit f783210 took 23.5 minutes and 118.9 CPU-minutes and
-passed, with both configurations SIGNOFF OPEN. The bench times below are each bench's runs summed over the
+passed, with both configurations SIGNOFF OPEN, and one of commit 2388f10 on all eight
+cores took 16.1 minutes and 109.9 CPU-minutes and passed the same way. The bench times below are each bench's runs summed over the
 four corners in that run (one ngspice process per run, so wall time is CPU time).
 
 | Bench | Runs at each corner | Time, four corners | Longest corner |
