@@ -548,7 +548,7 @@ proc tail_bias {name} {
     mos $name xmnp  nfet_01v8 1.6 0.5 1 IREF T_PG VSS VSS
     mos $name xmpd  pfet_01v8 16 2 2 T_PG T_PG VDD VDD
     mos $name xmps  pfet_01v8 16 2 2 T_PG VBM VDD VDD
-    mos $name xmpc  pfet_01v8 16 2 2 T_PG T_VBC VDD VDD
+    mos $name xmpc  pfet_01v8 16 2 2 T_PG T_VBL VDD VDD
     mos $name xmnw  nfet_01v8 1.6 0.5 1 IREF T_PW VSS VSS
     mos $name xmpwd pfet_01v8 128 2 8 T_PW T_PW VDD VDD
     mos $name xmpw  pfet_01v8 128 2 8 T_PW VW VDD VDD
@@ -560,10 +560,17 @@ proc tail_bias {name} {
     mos $name xmnbs nfet_01v8 4 0.15 1 VDD T_NBS VSS VSS
     mos $name xmpv  pfet_01v8 512 0.5 64 VBS VBS VDD VDD
     mos $name xmnv  nfet_01v8 1.6 0.5 1 IREF VBS VSS VSS
+    # RF and RV are chains of 300 um segments, so that the column keeps
+    # its height; LVS merges each chain into one resistor.
     resrow $name {
-        {xrf 0.35 300 T_NG IREF}
+        {xrf1 0.35 300 T_NG T_RF1}
+        {xrf2 0.35 300 T_RF2 T_RF1}
+        {xrf3 0.35 300 T_RF2 T_RF3}
+        {xrf4 0.35 300 IREF T_RF3}
         {xrm 0.35 22 T_VBD VBM}
-        {xrc 0.35 35 T_VBR T_VBC}
+        {xrc 0.35 35 T_VBR T_VBL}
+        {xrv1 0.35 300 T_VBL T_RV}
+        {xrv2 0.35 300 T_VBC T_RV}
         {xrw 0.35 151 VSS VW}
     }
 }

@@ -134,15 +134,15 @@ C {devices/lab_pin.sym} 2080 0 0 0 {name=l121 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l123 sig_type=std_logic lab=VSS}
 T {1:18.75 unit, Vov near 0.15 V} 2040 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RF W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RF W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l124 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l125 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {about 300k} -60 420 0 0 0.15 0.15 {}
+T {about 1.1M, drawn as four 300 um segments} -60 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 360 0 0 {name=CF model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l127 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {with the mirror gates fc near 55 kHz} 360 420 0 0 0.15 0.15 {}
+T {with the mirror gates fc near 14 kHz, so RF noise stays off the tail} 360 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 360 0 0 {name=MC1
 W=152
 L=0.15
@@ -414,7 +414,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 1110 0 1 {name=l185 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1700 1110 0 1 {name=l185 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1660 1080 0 0 {name=l186 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1700 1050 0 1 {name=l187 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 1080 0 1 {name=l188 sig_type=std_logic lab=VDD}
@@ -450,7 +450,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1440 0 0 {name=CBM model=cap_mim_m3_1 W=23
 C {devices/lab_pin.sym} 840 1410 0 1 {name=l198 sig_type=std_logic lab=VBM}
 C {devices/lab_pin.sym} 840 1470 0 1 {name=l199 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1260 1440 0 0 {name=RC W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 1410 0 1 {name=l200 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1260 1410 0 1 {name=l200 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1260 1470 0 1 {name=l201 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 1240 1440 0 0 {name=l202 sig_type=std_logic lab=VSS}
 T {mirror Vds near 0.27 V} 1200 1500 0 0 0.15 0.15 {}
@@ -667,3 +667,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2520 0 0 {name=CBW2 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1260 2490 0 1 {name=l244 sig_type=std_logic lab=VW}
 C {devices/lab_pin.sym} 1260 2550 0 1 {name=l245 sig_type=std_logic lab=VSS}
 T {VW filter, pole below 1 MHz} 780 2580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 2520 0 0 {name=RV W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 2490 0 1 {name=l256 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1680 2550 0 1 {name=l257 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 1660 2520 0 0 {name=l258 sig_type=std_logic lab=VSS}
+T {VBC filter with CBC, fc near 45 kHz. The leg's own flicker} 1620 2580 0 0 0.15 0.15 {}
+T {moved the cascode gates, and MT's gds took it into the tail} 1620 2610 0 0 0.15 0.15 {}
