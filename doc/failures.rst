@@ -494,8 +494,8 @@ capacitors and every other net as ground, reads the two cores' differential
 tank capacitance 3.39 fF apart against its row's 2: that figure and the
 simulated phase disagree in sign here, so the row stays on the pending list.
 
-44. Phase noise at ff_cold on the extracted core (open)
--------------------------------------------------------
+44. Phase noise at ff_cold on the extracted core
+------------------------------------------------
 
 The clean-clone run of 0d185ec, the first with every bench on the extracted
 core, read the 1 MHz estimate at -109.48 dBc/Hz at ff_cold (band 4, VTUNE
@@ -505,9 +505,35 @@ puts 70 % in the tail and bias and 91 % in low-frequency noise, 93 % entering
 through the source nodes, whose extracted capacitance (failure 42) and split
 degeneration are new. A scratch ``signoff sim`` of pn at ff_cold with every
 capacitor on S1 to S4 taken out of the extracted netlist read -111.30 dBc/Hz
-(band 4, VTUNE 0.665 V), still 68 % tail and bias: the source nodes' wiring
-costs about 1.8 dB, the rest came with the drawn core's other loads. A trial
-with the tail filter MIMs doubled in the netlist alone could not run, since
-signoff matches the extraction against the schematic. Not mended yet: the next
-steps are shorter source rows and a larger tail filter or longer tail device,
-in schematic and layout together.
+(band 4, VTUNE 0.665 V), still 68 % tail and bias.
+
+The shares of single devices in a rerun of that point (``signoff sim`` of pn at
+ff_cold, the same figure) named the cause. MNP, the 1.6 by 0.5 um device that
+mirrors IREF into the always-on PMOS legs, held 39.5 % of the 1 MHz figure, RF
+9.1 %, MBC 7.5 % and MI 6.8 %; at 100 kHz RF held 35 %, MNP 29 % and MI 21 %.
+The flicker noise of MNP and MBC reached VBC through the cascode bias leg, whose
+40 kOhm or so against CBC put the filter corner near 650 kHz. It moved the
+cascode gates, and each tail device's gds (0.53 mS at ff_cold, Vds near 0.27 V)
+turned that into tail current. RF's own noise and MI's flicker reached NG
+through a filter with its corner near 55 kHz.
+
+Scratch pn runs at ff_cold on the extracted netlist with one element changed
+read -112.94 dBc/Hz with a 1 MOhm poly resistor between the leg and CBC, -112.71
+with CF four times larger, and -114.19 with that resistor, RF doubled and CF
+doubled. A larger MNP (6.4 by 2 um) read -116.07, but the longer device carried
+twice the current, which raised VBC by 0.37 V and halved the tail device's gds,
+so the bias moved and it was not taken.
+
+Fix (first attempt): RV, 600 um of 0.35 um high-resistance poly (about 550 kOhm
+at tt), now lies between the leg and VBC, so that CBC filters the leg with its
+corner near 45 kHz; RF grew from 300 to 1200 um, drawn as four 300 um segments
+in series, which puts the mirror filter's corner near 14 kHz. Neither carries DC
+current, so every bias voltage and branch current is unchanged (tail block
+bench at tt: 1.8674 mA per branch, VBS 0.971 V and VBM 1.012 V, as before). The
+branch current noise of that bench fell from 965 to 494 pA/rtHz at 100 kHz and
+from 178 to 88 pA/rtHz at 1 MHz. The clean-clone ``make check`` of 9f11d5c read
+-114.72, -116.85, -115.84 and -113.66 dBc/Hz at tt, ss_hot, ss_cold and
+ff_cold (extracted core). At ff_cold the pairs now hold 60.7 % of the figure,
+the followers 18.2 % and the tail and bias 19.2 % (the four tail devices 10.7 %,
+RF 6.4 %). At 100 kHz RF holds 34 %, MNP 22 % and MI 11 % of -81.14 dBc/Hz,
+against the stretch's -85.

@@ -46,7 +46,7 @@ above them are hand-written SPICE in `spice/`.
 | `nesqo_follower` | xschem | one nfet_01v8 (W 44 um), drain at VDD, body at source |
 | `nesqo_var` | xschem | eight inversion-mode pfet_01v8 varactors per side (W 216 um each, S = D = VTUNE, wells at VW), gates at VSS through poly, two series MIMs with the midpoint at VBM |
 | `nesqo_band` | xschem | three binary bits of 9.77 um MIM units with their top plates on the tank, differential nfet_01v8 switches (W 130 um) with body at VBS, gate drivers on VDD |
-| `nesqo_tail` | xschem | cascoded mirror into T1 to T4 of 1.875 mA each, RC filter on the mirror gate, EN gating, always-on VBM, varactor well (VW, about 1.45 V) and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
+| `nesqo_tail` | xschem | cascoded mirror into T1 to T4 of 1.875 mA each, RC filters on the mirror gate (RF about 1.1 MOhm, corner near 14 kHz) and on the cascode gate bias (RV, near 45 kHz), EN gating, always-on VBM, varactor well (VW, about 1.45 V) and buffer bias legs, and VBS one PMOS source-gate voltage below VDD |
 | `nesqo_buf` | xschem | CML pair, MIM-coupled inputs biased from VBM, poly loads, 1.2 mA tail gated by EN, 65 fF on the EN inverter's output against the EN edge's kick |
 | `nesqo_core` | SPICE | both pairs, four followers, tail, varactors and band banks: the drawn block, which every bench simulates from its extraction |
 | `nesqo_core_wired` | SPICE | the schematic core with estimated wire loads of 81 fF per tank node, for the schematic power bench only (`spice/nesqo_wires.spice`) |
@@ -69,8 +69,8 @@ The IP has the pins below.
 
 ## 4. Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 0d185ec, pinned to
-six cores of this machine (`taskset -c 2-7`): `signoff run signoff/nesqo.toml` with the
+The figures below come from one `make check` on a clean clone of commit 9f11d5c on all
+eight cores of this machine, with an empty HOME: `signoff run signoff/nesqo.toml` with the
 core simulated from its extraction (`build/layout/nesqo_core_merged.spice`, Magic's
 netlist with fingers merged) and the buffers from their schematic, at the four corners
 of the limits file. Phase noise is an estimate, from the impulse sensitivity function
@@ -79,38 +79,40 @@ list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |--------|-------|----|--------|---------|---------|--------|
-| LO swing lo_vpp (V) | at least 0.6 | 1.233 | 1.156 | 1.365 | 1.161 | met |
-| Supply power, extracted core (mW) | at most 20, tt | 17.82 | | | | met |
-| Supply power, schematic core with wire loads (mW, own row) | at most 20, tt | 18.14 | | | | met |
+| LO swing lo_vpp (V) | at least 0.6 | 1.234 | 1.155 | 1.365 | 1.162 | met |
+| Supply power, extracted core (mW) | at most 20, tt | 17.78 | | | | met |
+| Supply power, schematic core with wire loads (mW, own row) | at most 20, tt | 18.10 | | | | met |
 | Lowest frequency (GHz) | at most 2.36 | 2.168 | 2.127 | 2.066 | 2.241 | met |
 | Highest frequency (GHz) | at least 2.52 | 2.646 | 2.597 | 2.586 | 2.700 | met |
 | Margin under 2.36 GHz (%) | aim 1.5 | 8.86 | 10.94 | 14.21 | 5.33 | met |
 | Margin over 2.52 GHz (%) | aim 1.5 | 5.00 | 3.07 | 2.61 | 7.15 | met |
 | Smallest band overlap (MHz) | at least 0 | 67.8 | 83.5 | 73.9 | 47.5 | met |
-| Smallest Kvco (MHz/V, own row) | at least 5 | 24.34 | 42.95 | 6.07 | 13.72 | met |
-| Start-up, band 4, EN to 90 % (ns) | at most 100 | 11.8 | 17.8 | 17.0 | 9.5 | met |
-| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 13.9 | 25.9 | 19.3 | 9.7 | met |
-| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 88.99 | 89.84 | 89.76 | 88.73 | met |
-| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 88.84 | 89.28 | 91.57 | 88.79 | met |
-| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 2.05 | 1.00 | 1.40 | 2.00 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -111.5 | -116.0 | -113.1 | -109.5 | open |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -78.1 | -85.7 | -79.1 | -76.5 | missed |
-| Supply pushing (MHz/V) | at most 20 | 6.10 | 8.90 | 4.13 | 4.97 | met |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 27.7 | 43.8 | 17.8 | 12.2 | open |
-| First ripple sideband (dBc, transistors) | | -39.2 | -35.2 | -43.0 | -46.3 | |
+| Smallest Kvco (MHz/V, own row) | at least 5 | 24.33 | 42.93 | 6.03 | 13.68 | met |
+| Start-up, band 4, EN to 90 % (ns) | at most 100 | 11.6 | 17.3 | 17.0 | 9.0 | met |
+| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 14.0 | 25.3 | 19.1 | 9.6 | met |
+| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 88.97 | 89.83 | 89.75 | 88.69 | met |
+| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 88.81 | 89.26 | 91.58 | 88.76 | met |
+| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 2.07 | 1.01 | 1.42 | 2.05 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -114.7 | -116.9 | -115.8 | -113.7 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -83.7 | -90.6 | -84.9 | -81.1 | missed |
+| Supply pushing (MHz/V) | at most 20 | 5.91 | 8.85 | 3.96 | 4.79 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 29.7 | 44.3 | 15.9 | 13.0 | open |
+| First ripple sideband (dBc, transistors) | | -38.6 | -35.1 | -44.0 | -45.8 | |
 | Largest terminal-pair voltage (V) | at most 1.95 | 1.935 | 1.936 | 1.939 | 1.934 | met |
 
 The mismatch rows ran 20 fixed-seed samples at tt: the quadrature error stayed at or
-under 1.66 degrees (limit 2.5), Q led I by no less than 88.34 degrees at 100 ns, and
-start-up took at most 11.63 ns. In the same run `signoff/nesqo_core.toml` passed DRC,
-LVS, extraction, `core_power` (13.50 mW at tt, extracted) and its planted layout fault,
-and ended SIGNOFF OPEN on its own row `tank_balance` (3.39 fF against 2, failure 43).
-Against the schematic run of 212bba2 the extracted core costs 6.7 dB of 1 MHz phase
-noise at ff_cold (failure 44) and doubles the I/Q phase error with the inductor skew at
-tt (0.95 to 2.05 degrees), while halving the varactors halved Kvco and brought the 16 MHz
-pushing at ss_cold from 42.0 to 17.8 MHz/V; ss_hot (43.8) and tt (27.7) still miss it
-(failure 38). The real-number model, the control logic and its flow are not built yet,
-so their rows are open.
+under 1.99 degrees (limit 2.5), Q led I by no less than 88.01 degrees at 100 ns, and
+start-up took at most 11.39 ns. The last run before the tail's bias filters (0d185ec)
+read 1.66 degrees, 88.34 degrees and 11.63 ns over its samples while the nominal figures
+moved by 0.05 degrees or less; what moved the samples was not traced. In the same run
+`signoff/nesqo_core.toml` passed DRC, LVS, extraction, `core_power` (13.42 mW at tt,
+extracted) and its planted layout fault, and ended SIGNOFF OPEN on its own row
+`tank_balance` (3.40 fF against 2, failure 43). The filters on the tail mirror's gate
+and on its cascode gate bias (failure 44) took the 1 MHz estimate from -109.5 to -113.7
+dBc/Hz at ff_cold and from -111.5 to -114.7 at tt, so the switching pairs and the
+followers now hold about four fifths of it. The 16 MHz pushing still misses at ss_hot
+(44.3 MHz/V) and tt (29.7) (failure 38). The real-number model, the control logic and
+its flow are not built yet, so their rows are open.
 
 The six-core run took 24.3 minutes of wall time and 124.0 CPU-minutes (user and system),
 including pytest, the drawn core's DRC, LVS, extraction, its two benches and both
