@@ -583,7 +583,7 @@ proc tail_caps {name} {
     mim $name xcbm 23 23 VBM VSS
     mim $name xcbw1 30 30 VW VSS
     mim $name xcbw2 30 30 VW VSS
-    mim $name xcbcc 11 11 T_VBC T_ENI
+    mim $name xcbcc 14 14 T_VBC T_ENI   ;# nulls the EN kick on VBC, which RV holds for microseconds
 }
 
 #-----------------------------------------------------------------------

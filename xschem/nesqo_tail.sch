@@ -476,10 +476,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1440 0 0 {name=CBC model=cap_mim_m3_1 W=5
 C {devices/lab_pin.sym} 2100 1410 0 1 {name=l207 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 2100 1470 0 1 {name=l208 sig_type=std_logic lab=VSS}
 T {holds VBC at enable} 2040 1500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CBCC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CBCC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l209 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l210 sig_type=std_logic lab=ENI}
-T {returns cascode gate charge} -60 1860 0 0 0.15 0.15 {}
+T {returns cascode gate charge, VBC within 5 mV at 80 ns} -60 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1800 0 0 {name=MD
 W=192
 L=0.5
