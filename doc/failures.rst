@@ -552,3 +552,6 @@ measures within about 100 ns of EN. CBCC is now 14 by 14 um: 300 ns transients
 of the same deck read VBC at 80 ns within 1.8 mV of its DC value at tt, 0.6 mV
 at ss_hot, 2.1 mV at ss_cold and 4.8 mV at ff_cold, where 11 um left it 33 to
 43 mV low, and the power at 80 ns within 0.02 mW of that at 300 ns at tt.
+The two-core clean-clone ``.ci/run`` of 3fb3db9 then read the supply power at
+18.04 mW (osc, extracted core, tt) and the 1 MHz estimate at -114.95, -116.73,
+-116.38 and -114.37 dBc/Hz at tt, ss_hot, ss_cold and ff_cold.

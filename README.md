@@ -69,71 +69,70 @@ The IP has the pins below.
 
 ## 4. Results
 
-The figures below come from one `make check` on a clean clone of commit 9f11d5c on all
-eight cores of this machine, with an empty HOME: `signoff run signoff/nesqo.toml` with the
-core simulated from its extraction (`build/layout/nesqo_core_merged.spice`, Magic's
-netlist with fingers merged) and the buffers from their schematic, at the four corners
-of the limits file. Phase noise is an estimate, from the impulse sensitivity function
+The figures below come from one `.ci/run` on a clean clone of commit 3fb3db9, pinned
+to two cores of this machine (`taskset -c 0,1`) with an empty HOME: `signoff run
+signoff/nesqo.toml` with the core simulated from its extraction
+(`build/layout/nesqo_core_merged.spice`, Magic's netlist with fingers merged) and the
+buffers from their schematic, at the four corners of the limits file. Phase noise is an estimate, from the impulse sensitivity function
 and `.noise` densities at the DC operating point. Rows marked open are on the pending
 list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |--------|-------|----|--------|---------|---------|--------|
-| LO swing lo_vpp (V) | at least 0.6 | 1.234 | 1.155 | 1.365 | 1.162 | met |
-| Supply power, extracted core (mW) | at most 20, tt | 17.78 | | | | met |
-| Supply power, schematic core with wire loads (mW, own row) | at most 20, tt | 18.10 | | | | met |
-| Lowest frequency (GHz) | at most 2.36 | 2.168 | 2.127 | 2.066 | 2.241 | met |
-| Highest frequency (GHz) | at least 2.52 | 2.646 | 2.597 | 2.586 | 2.700 | met |
-| Margin under 2.36 GHz (%) | aim 1.5 | 8.86 | 10.94 | 14.21 | 5.33 | met |
-| Margin over 2.52 GHz (%) | aim 1.5 | 5.00 | 3.07 | 2.61 | 7.15 | met |
-| Smallest band overlap (MHz) | at least 0 | 67.8 | 83.5 | 73.9 | 47.5 | met |
-| Smallest Kvco (MHz/V, own row) | at least 5 | 24.33 | 42.93 | 6.03 | 13.68 | met |
-| Start-up, band 4, EN to 90 % (ns) | at most 100 | 11.6 | 17.3 | 17.0 | 9.0 | met |
-| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 14.0 | 25.3 | 19.1 | 9.6 | met |
-| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 88.97 | 89.83 | 89.75 | 88.69 | met |
-| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 88.81 | 89.26 | 91.58 | 88.76 | met |
-| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 2.07 | 1.01 | 1.42 | 2.05 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -114.7 | -116.9 | -115.8 | -113.7 | met |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -83.7 | -90.6 | -84.9 | -81.1 | missed |
-| Supply pushing (MHz/V) | at most 20 | 5.91 | 8.85 | 3.96 | 4.79 | met |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 29.7 | 44.3 | 15.9 | 13.0 | open |
-| First ripple sideband (dBc, transistors) | | -38.6 | -35.1 | -44.0 | -45.8 | |
-| Largest terminal-pair voltage (V) | at most 1.95 | 1.935 | 1.936 | 1.939 | 1.934 | met |
+| LO swing lo_vpp (V) | at least 0.6 | 1.230 | 1.158 | 1.362 | 1.157 | met |
+| Supply power, extracted core (mW) | at most 20, tt | 18.04 | | | | met |
+| Supply power, schematic core with wire loads (mW, own row) | at most 20, tt | 18.34 | | | | met |
+| Lowest frequency (GHz) | at most 2.36 | 2.168 | 2.128 | 2.066 | 2.240 | met |
+| Highest frequency (GHz) | at least 2.52 | 2.645 | 2.597 | 2.585 | 2.700 | met |
+| Margin under 2.36 GHz (%) | aim 1.5 | 8.85 | 10.91 | 14.22 | 5.36 | met |
+| Margin over 2.52 GHz (%) | aim 1.5 | 4.97 | 3.04 | 2.58 | 7.12 | met |
+| Smallest band overlap (MHz) | at least 0 | 67.9 | 83.7 | 73.9 | 47.4 | met |
+| Smallest Kvco (MHz/V, own row) | at least 5 | 24.58 | 43.18 | 6.14 | 13.87 | met |
+| Start-up, band 4, EN to 90 % (ns) | at most 100 | 12.3 | 17.9 | 16.6 | 9.3 | met |
+| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 13.9 | 25.6 | 19.1 | 10.0 | met |
+| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 88.98 | 89.83 | 89.75 | 88.76 | met |
+| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 88.87 | 89.28 | 91.53 | 88.81 | met |
+| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 2.04 | 1.00 | 1.40 | 1.93 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -115.0 | -116.7 | -116.4 | -114.4 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -84.0 | -90.3 | -85.7 | -82.0 | missed |
+| Supply pushing (MHz/V) | at most 20 | 5.85 | 8.88 | 4.17 | 4.54 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 30.7 | 41.3 | 17.9 | 13.2 | open |
+| First ripple sideband (dBc, transistors) | | -38.3 | -35.7 | -43.0 | -45.6 | |
+| Largest terminal-pair voltage (V) | at most 1.95 | 1.935 | 1.936 | 1.939 | 1.935 | met |
 
 The mismatch rows ran 20 fixed-seed samples at tt: the quadrature error stayed at or
-under 1.99 degrees (limit 2.5), Q led I by no less than 88.01 degrees at 100 ns, and
-start-up took at most 11.39 ns. The last run before the tail's bias filters (0d185ec)
-read 1.66 degrees, 88.34 degrees and 11.63 ns over its samples while the nominal figures
-moved by 0.05 degrees or less; what moved the samples was not traced. In the same run
-`signoff/nesqo_core.toml` passed DRC, LVS, extraction, `core_power` (13.42 mW at tt,
-extracted) and its planted layout fault, and ended SIGNOFF OPEN on its own row
-`tank_balance` (3.40 fF against 2, failure 43). The filters on the tail mirror's gate
-and on its cascode gate bias (failure 44) took the 1 MHz estimate from -109.5 to -113.7
-dBc/Hz at ff_cold and from -111.5 to -114.7 at tt, so the switching pairs and the
-followers now hold about four fifths of it. The 16 MHz pushing still misses at ss_hot
-(44.3 MHz/V) and tt (29.7) (failure 38). The real-number model, the control logic and
-its flow are not built yet, so their rows are open.
+under 1.89 degrees (limit 2.5), Q led I by no less than 88.11 degrees at 100 ns, and
+start-up took at most 11.71 ns. In the same run `signoff/nesqo_core.toml` passed DRC,
+LVS, extraction, `core_power` (13.72 mW at tt, extracted) and its planted layout fault,
+and ended SIGNOFF OPEN on its own row `tank_balance` (3.40 fF against 2, failure 43).
+The filters on the tail mirror's gate and on its cascode gate bias (failure 44) took the
+1 MHz estimate from -109.5 to -114.4 dBc/Hz at ff_cold and from -111.5 to -115.0 at tt
+against the clean-clone run of 0d185ec, and the switching pairs and the followers now
+hold 78 to 79 % of it at those two corners. A larger charge-return capacitor on the cascode gate bias
+(failure 45) brings that bias to its DC value within 5 mV by 80 ns after EN, so the
+power that osc reads rose from 17.82 to 18.04 mW, its settled value. The 16 MHz pushing
+still misses at ss_hot (41.3 MHz/V) and tt (30.7) (failure 38). The real-number model,
+the control logic and its flow are not built yet, so their rows are open.
 
-The six-core run took 24.3 minutes of wall time and 124.0 CPU-minutes (user and system),
-including pytest, the drawn core's DRC, LVS, extraction, its two benches and both
-planted faults. The same commit pinned to two cores (`taskset -c 0,1`) took 62.4 minutes
-and 122.2 CPU-minutes, with the same figures; both ended SIGNOFF FAIL only because the
-phase-noise row at ff_cold was not yet on the pending list. With it listed, a six-core
-clean-clone `.ci/run` of commit f783210 took 23.5 minutes and 118.9 CPU-minutes and
-passed, with both configurations SIGNOFF OPEN, and one of commit 2388f10 on all eight
-cores took 16.1 minutes and 109.9 CPU-minutes and passed the same way. The bench times below are each bench's runs summed over the
-four corners in that run (one ngspice process per run, so wall time is CPU time).
+That run took 72.6 minutes of wall time and 142.0 CPU-minutes (user and system) and
+exited 0, with both configurations SIGNOFF OPEN, including pytest (139 tests), the drawn
+core's DRC, LVS, extraction, its two benches and both planted faults. The longest command
+at one corner was pn at tt, 9.9 minutes. Earlier clean-clone runs of 0d185ec took 62.4
+minutes and 122.2 CPU-minutes on two cores, and of 2388f10 16.1 minutes and 109.9
+CPU-minutes on all eight. The benches run the same decks as in those runs, and the rise
+of about 20 CPU-minutes was not traced. The bench times below are each bench's runs
+summed over the four corners (one ngspice process per run, so wall time is CPU time).
 
 | Bench | Runs at each corner | Time, four corners | Longest corner |
 |-------|---------------------|--------------------|----------------|
-| osc | one 80 ns transient | 1.7 min | 0.4 min |
-| tune | 24 transients of 45 ns (90 ns where a point has not settled) | 25.0 min | 6.4 min |
-| startup | one 125 ns transient, and 20 samples at tt | 2.3 + 13.2 min | 0.6 min |
-| startup_edge | two 125 ns transients | 4.9 min | 1.2 min |
-| skew | one 80 ns transient | 2.2 min | 0.6 min |
-| push | band and VTUNE search, five 123 ns transients, one 185 ns ripple run | 27.9 min | 7.7 min |
-| pn | search, 10 injection runs, noise and AC runs | 34.0 min | 9.0 min |
-| stress | one 195 ns sequence at each of the corner's supply and vdd_max | 7.4 min | 2.2 min |
+| osc | one 80 ns transient | 2.0 min | 0.5 min |
+| tune | 24 transients of 45 ns (90 ns where a point has not settled) | 26.8 min | 7.2 min |
+| startup | one 125 ns transient, and 20 samples at tt | 3.2 + 15.5 min | 0.9 min |
+| startup_edge | two 125 ns transients | 6.5 min | 1.7 min |
+| skew | one 80 ns transient | 2.1 min | 0.5 min |
+| push | band and VTUNE search, five 123 ns transients, one 185 ns ripple run | 31.3 min | 8.0 min |
+| pn | search, 10 injection runs, noise and AC runs | 38.6 min | 9.9 min |
+| stress | one 195 ns sequence at each of the corner's supply and vdd_max | 9.6 min | 2.8 min |
 | power_sch | one 80 ns transient of the schematic core, at tt only | 0.4 min | 0.4 min |
 
 The times are from the first and last file times of each run folder.
