@@ -544,12 +544,12 @@ against the stretch's -85.
 When EN rises, MSN joins the cascode gates, held at VSS while EN is low, to VBC,
 and CBCC (11 by 11 um, from ENI) returned only part of the charge that they
 take. Scratch 2 us transients of the osc deck at tt on the extracted core read
-VBC 30 mV under its DC value 80 ns after EN before RV was added, recovering
-within about 1 us, and 39 mV under it with RV, still 24 mV under at 2 us,
-because RV and CBC now recover with a time constant near 3.5 us. The supply
-power read 0.13 to 0.3 mW under its settled value in both, since every bench
-measures within about 100 ns of EN. CBCC is now 14 by 14 um: 300 ns transients
-of the same deck read VBC at 80 ns within 1.8 mV of its DC value at tt, 0.6 mV
+VBC 30 mV under its DC value 80 ns after EN before RV was added, back at it by
+2 us, and 39 mV under it with RV, still 24 mV under at 2 us, because RV and CBC
+now recover with a time constant near 3.5 us. The supply power at 80 ns read
+about 0.25 mW under its settled value in both, and every bench measures within
+about 100 ns of EN. CBCC is now 14 by 14 um: 200 to 300 ns transients of the
+same deck read VBC at 80 ns within 1.8 mV of its DC value at tt, 0.6 mV
 at ss_hot, 2.1 mV at ss_cold and 4.8 mV at ff_cold, where 11 um left it 33 to
 43 mV low, and the power at 80 ns within 0.02 mW of that at 300 ns at tt.
 The two-core clean-clone ``.ci/run`` of 3fb3db9 then read the supply power at
