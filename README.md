@@ -75,7 +75,12 @@ signoff/nesqo.toml` with the core simulated from its extraction
 (`build/layout/nesqo_core_merged.spice`, Magic's netlist with fingers merged) and the
 buffers from their schematic, at the four corners of the limits file. Phase noise is an estimate, from the impulse sensitivity function
 and `.noise` densities at the DC operating point. Rows marked open are on the pending
-list.
+list. The merged netlist does not yet keep every net's capacitance as Magic's `.ext`
+files hold it: the source nodes S1 to S4 and the varactor wells on VW lose part of
+theirs, and part of the tank nodes' is written to VSS (`source-node-caps` on the
+pending list), so the extracted figures are optimistic where those nets act, phase
+noise and the I/Q phase most. The phase-noise estimate also leaves out direct FM
+through the bias lines that set a tank capacitance (VW first).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |--------|-------|----|--------|---------|---------|--------|
