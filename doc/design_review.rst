@@ -346,3 +346,33 @@ column now runs with the extracted core.
      - Row ``power_schematic`` (``power_sch.p_mw``, at most 20 mW at tt):
        18.14 mW in a ``signoff sim`` at tt; ``osc`` row ``power`` holds the
        extracted figure (17.86 mW).
+
+6. Review of the drawn core
+---------------------------
+
+The review of the drawn and extracted core found seven faults (RX1 to RX7). The
+row below is the one that work on the tail's bias has answered so far; the
+others are open and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RX3
+     - The mirror filter (RF about 274 kOhm, corner near 57 kHz) let RF's own
+       noise into the tail, a fifth of the 1 MHz estimate and most of the
+       100 kHz one.
+     - erodes phase noise
+     - Partly mended (failure 44): RF is now 1200 um (about 1.1 MOhm, corner
+       near 14 kHz, not the 5 kHz aimed at), and RV filters the cascode gate
+       bias, whose leg noise was the larger part. CBCC was resized for the EN
+       kick (failure 45).
+     - ``pn`` at every corner in the two-core clean-clone ``.ci/run`` of
+       3fb3db9 (extracted): RF 6.4 % of -114.4 dBc/Hz at ff_cold and 34 % of
+       -82.0 at 100 kHz, from a scratch reading of that run's folder by
+       device, since ``pn`` prints shares by block only.

@@ -505,10 +505,12 @@ puts 70 % in the tail and bias and 91 % in low-frequency noise, 93 % entering
 through the source nodes, whose extracted capacitance (failure 42) and split
 degeneration are new. A scratch ``signoff sim`` of pn at ff_cold with every
 capacitor on S1 to S4 taken out of the extracted netlist read -111.30 dBc/Hz
-(band 4, VTUNE 0.665 V), still 68 % tail and bias.
+(band 4, VTUNE 0.665 V), still 68 % tail and bias, so the source nodes' wiring
+cost about 1.8 dB and the rest came with the drawn core's other loads.
 
 The shares of single devices in a rerun of that point (``signoff sim`` of pn at
-ff_cold, the same figure) named the cause. MNP, the 1.6 by 0.5 um device that
+ff_cold, the same figure), read from its run folder by a scratch script because
+pn prints shares by block only, named the cause. MNP, the 1.6 by 0.5 um device that
 mirrors IREF into the always-on PMOS legs, held 39.5 % of the 1 MHz figure, RF
 9.1 %, MBC 7.5 % and MI 6.8 %; at 100 kHz RF held 35 %, MNP 29 % and MI 21 %.
 The flicker noise of MNP and MBC reached VBC through the cascode bias leg, whose
@@ -533,7 +535,7 @@ bench at tt: 1.8674 mA per branch, VBS 0.971 V and VBM 1.012 V, as before). The
 branch current noise of that bench fell from 965 to 494 pA/rtHz at 100 kHz and
 from 178 to 88 pA/rtHz at 1 MHz. The clean-clone ``make check`` of 9f11d5c read
 -114.72, -116.85, -115.84 and -113.66 dBc/Hz at tt, ss_hot, ss_cold and
-ff_cold (extracted core). At ff_cold the pairs now hold 60.7 % of the figure,
+ff_cold (extracted core). At ff_cold (same scratch reading) the pairs now hold 60.7 % of the figure,
 the followers 18.2 % and the tail and bias 19.2 % (the four tail devices 10.7 %,
 RF 6.4 %). At 100 kHz RF holds 34 %, MNP 22 % and MI 11 % of -81.14 dBc/Hz,
 against the stretch's -85.

@@ -73,8 +73,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 3fb3db9, pi
 to two cores of this machine (`taskset -c 0,1`) with an empty HOME: `signoff run
 signoff/nesqo.toml` with the core simulated from its extraction
 (`build/layout/nesqo_core_merged.spice`, Magic's netlist with fingers merged) and the
-buffers from their schematic, at the four corners of the limits file. Phase noise is an estimate, from the impulse sensitivity function
-and `.noise` densities at the DC operating point. Rows marked open are on the pending
+buffers from their schematic, at the four corners of the limits file. Phase noise is
+an estimate, from the impulse sensitivity function and `.noise` densities at the DC
+operating point. Rows marked open are on the pending
 list. The merged netlist does not yet keep every net's capacitance as Magic's `.ext`
 files hold it: the source nodes S1 to S4 and the varactor wells on VW lose part of
 theirs, and part of the tank nodes' is written to VSS (`source-node-caps` on the
@@ -113,8 +114,8 @@ and ended SIGNOFF OPEN on its own row `tank_balance` (3.40 fF against 2, failure
 The filters on the tail mirror's gate and on its cascode gate bias (failure 44) took the
 1 MHz estimate from -109.5 to -114.4 dBc/Hz at ff_cold and from -111.5 to -115.0 at tt
 against the clean-clone run of 0d185ec, and the switching pairs and the followers now
-hold 78 to 79 % of it at those two corners. A larger charge-return capacitor on the cascode gate bias
-(failure 45) brings that bias to its DC value within 5 mV by 80 ns after EN, so the
+hold 78 to 79 % of it at those two corners. A larger charge-return capacitor on the
+cascode gate bias (failure 45) brings that bias to its DC value within 5 mV by 80 ns after EN, so the
 power that osc reads rose from 17.82 to 18.04 mW, its settled value. The 16 MHz pushing
 still misses at ss_hot (41.3 MHz/V) and tt (30.7) (failure 38). The real-number model,
 the control logic and its flow are not built yet, so their rows are open.
