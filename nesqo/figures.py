@@ -80,27 +80,38 @@ def overlap_mhz(sweeps, low_hz, high_hz):
     return min(overlaps) / 1e6
 
 
-def fm_deviation_hz(t, v, modulation_hz, start, stop):
-    """Peak frequency deviation at modulation_hz, from cycle-by-cycle frequency in [start, stop].
+def fm_phasors_hz(t, v, modulation_hz, start, stop):
+    """Complex frequency deviation in Hz at each modulation frequency, from cycle-by-cycle frequency.
 
-    Each rising zero crossing gives one cycle's frequency at the cycle's midpoint, and a sine and
-    cosine at the modulation frequency plus a constant are fitted to them by least squares. The
-    window must hold at least one whole modulation period.
+    Each rising zero crossing in [start, stop] gives one cycle's frequency at the cycle's midpoint,
+    and a constant plus a sine and cosine at every modulation frequency are fitted to them together
+    by least squares. A phasor X stands for Re(X exp(j 2 pi f t)), so a deviation of d sin(2 pi f t)
+    reads -j d. The window must hold at least one period of the lowest modulation frequency.
     """
     from nesqo import measure
 
-    if stop - start < 1.0 / modulation_hz:
-        raise MeasurementError("fm_deviation_hz: the window is shorter than one modulation period")
+    modulation_hz = np.atleast_1d(np.asarray(modulation_hz, dtype=float))
+    if modulation_hz.size == 0 or (modulation_hz <= 0).any():
+        raise MeasurementError("fm_phasors_hz: modulation frequencies must be positive")
+    if stop - start < 1.0 / modulation_hz.min():
+        raise MeasurementError("fm_phasors_hz: the window is shorter than one modulation period")
     times = measure.crossings(t, v)
     times = times[(times >= start) & (times <= stop)]
     if times.size < 20:
-        raise MeasurementError(f"fm_deviation_hz: only {times.size} crossings in the window")
+        raise MeasurementError(f"fm_phasors_hz: only {times.size} crossings in the window")
     middle = 0.5 * (times[1:] + times[:-1])
     frequency = 1.0 / np.diff(times)
-    phase = 2 * np.pi * modulation_hz * middle
-    basis = np.column_stack([np.ones_like(middle), np.sin(phase), np.cos(phase)])
-    (_, sine, cosine), *_ = np.linalg.lstsq(basis, frequency, rcond=None)
-    return float(np.hypot(sine, cosine))
+    columns = [np.ones_like(middle)]
+    for f in modulation_hz:
+        phase = 2 * np.pi * f * middle
+        columns += [np.cos(phase), np.sin(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), frequency, rcond=None)
+    return solution[1::2] - 1j * solution[2::2]
+
+
+def fm_deviation_hz(t, v, modulation_hz, start, stop):
+    """Peak frequency deviation at modulation_hz, from cycle-by-cycle frequency in [start, stop]."""
+    return float(abs(fm_phasors_hz(t, v, [modulation_hz], start, stop)[0]))
 
 
 def spur_dbc(deviation_hz, modulation_hz):

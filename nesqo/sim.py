@@ -27,7 +27,7 @@ VTUNE_RANGE = (0.2, 1.6)
 _FAILURE = re.compile(
     r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|no convergence|"
     r"could not find|can't find|cannot open|unknown (model|subckt|parameter)|"
-    r"no such vector|not found",
+    r"no such vector|not found|too many args",
     re.IGNORECASE | re.MULTILINE,
 )
 
