@@ -23,23 +23,20 @@ module nesqo_ctrl (
     if (!rst_n) band <= BAND_RESET;
     else        band <= band_in;
 
-  // EN synchroniser
-  logic [1:0] en_sync;
+  // Start-up count: EN low clears it at once, and EN high is counted in
+  // on the clock, as in a reset synchroniser. The first two stages
+  // synchronise EN and the next two wait two more cycles, so ready rises
+  // on the fourth rising edge after EN (187.5 to 250 ns), well after the
+  // 100 ns start-up, and falls with EN.
+  logic       start_n;
+  logic [3:0] settle;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) en_sync <= 2'b00;
-    else        en_sync <= {en_sync[0], en_in};
+  assign start_n = rst_n & en_in;
 
-  // ready two cycles after the synchronised EN, 125 ns against the
-  // 100 ns start-up
-  logic [1:0] settle;
+  always_ff @(posedge clk or negedge start_n)
+    if (!start_n) settle <= 4'b0000;
+    else          settle <= {settle[2:0], 1'b1};
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)           settle <= 2'b00;
-    else if (!en_sync[1]) settle <= 2'b00;
-    else                  settle <= {settle[0], 1'b1};
-
-  // ready drops with EN itself, since the oscillator stops at once
-  assign ready = settle[1] & en_in;
+  assign ready = settle[3];
 
 endmodule
