@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------
-# push.py  static and 16 MHz supply pushing at 2.44 GHz
+# push.py  static supply pushing at 2.44 GHz
 # ----------------------------------------------------------------------
 import argparse
 import os
 
 import numpy as np
 
-from nesqo import MeasurementError, figures, measure, sim, wave
+from nesqo import MeasurementError, measure, sim, wave
 
 # Window of 200 cycles: at half the maximum step the figure moved by 0.61 % at
 # tt and 0.56 % at ss_cold.
@@ -15,9 +15,6 @@ SETTLED = 40e-9
 CYCLES = 200
 MAX_STEP = 4e-12
 TARGET = 2.44e9
-RIPPLE_HZ = 16e6
-RIPPLE_V = 0.02
-RIPPLE_STOP = 185e-9
 
 parser = argparse.ArgumentParser()
 parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step in s, for the halving test")
@@ -49,17 +46,6 @@ for index, vdd in enumerate(supplies):
         + sim.wrdata(f"{name}.txt", ["v(ip)", "v(in)"]))
     jobs.append(sim.Job([path], (f"{name}.txt",)))
 
-# 20 mVpp square ripple from the start, so the fit sees its periodic response
-half = 0.5 / RIPPLE_HZ
-low, high = corner.vdd - RIPPLE_V / 2, corner.vdd + RIPPLE_V / 2
-params = {"ten": sim.EN_EDGE, **sim.band_bits(setting.band), "vtune": setting.vtune, "sig": 0}
-path = sim.write_deck(
-    corner.folder / "ripple.sp", "nesqo ripple: 20 mVpp, 16 MHz square on VDD",
-    corner.includes(), params, ["vvt vt_drv 0 {vtune}"],
-    [f"alter @vdd[pulse] = [ {sim.number(low)} {sim.number(high)} 0 1n 1n {sim.number(half - 1e-9)} "
-     f"{sim.number(2 * half)} ]", "save v(ip) v(in)", tran.format(sim.number(RIPPLE_STOP))]
-    + sim.wrdata("ripple.txt", ["v(ip)", "v(in)"]))
-jobs.append(sim.Job([path], ("ripple.txt",)))
 sim.run_all(jobs)
 
 # every run settled before the common window
@@ -78,14 +64,3 @@ for index, vdd in enumerate(supplies):
 print(f"band = {setting.band}")
 print(f"vtune_v = {setting.vtune:.4f}")
 print(f"mhz_per_v = {measure.pushing_mhz_per_v(supplies, frequencies):.3f}")
-
-# first FM sideband of the ripple's fundamental
-data = wave.read(corner.folder / "ripple.txt")
-lo = data["v(ip)"] - data["v(in)"]
-settled, first, last = measure.settled_window(data["time"], lo, sim.EN_EDGE, RIPPLE_STOP, 2 / RIPPLE_HZ)
-deviation = figures.fm_deviation_hz(data["time"], lo, RIPPLE_HZ, first, last)
-fundamental = 4 / np.pi * RIPPLE_V / 2
-print(f"ripple_settle_ns = {(settled - sim.EN_EDGE) * 1e9:.2f}")
-print(f"ripple_deviation_khz = {deviation / 1e3:.2f}")
-print(f"ripple_mhz_per_v = {deviation / fundamental / 1e6:.3f}")
-print(f"ripple_spur_dbc = {figures.spur_dbc(deviation, RIPPLE_HZ):.2f}")

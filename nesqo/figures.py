@@ -84,8 +84,9 @@ def fm_phasors_hz(t, v, modulation_hz, start, stop):
     """Complex frequency deviation in Hz at each modulation frequency, from cycle-by-cycle frequency.
 
     Each rising zero crossing in [start, stop] gives one cycle's frequency at the cycle's midpoint,
-    and a constant plus a sine and cosine at every modulation frequency are fitted to them together
-    by least squares. A phasor X stands for Re(X exp(j 2 pi f t)), so a deviation of d sin(2 pi f t)
+    and a line plus a sine and cosine at every modulation frequency are fitted to them together
+    by least squares. The line takes up a slow drift, which over one modulation period would
+    otherwise leak into the sine. A phasor X stands for Re(X exp(j 2 pi f t)), so a deviation of d sin(2 pi f t)
     reads -j d. The window must hold at least one period of the lowest modulation frequency.
     """
     from nesqo import measure
@@ -101,12 +102,12 @@ def fm_phasors_hz(t, v, modulation_hz, start, stop):
         raise MeasurementError(f"fm_phasors_hz: only {times.size} crossings in the window")
     middle = 0.5 * (times[1:] + times[:-1])
     frequency = 1.0 / np.diff(times)
-    columns = [np.ones_like(middle)]
+    columns = [np.ones_like(middle), (middle - middle.mean()) / (stop - start)]
     for f in modulation_hz:
         phase = 2 * np.pi * f * middle
         columns += [np.cos(phase), np.sin(phase)]
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), frequency, rcond=None)
-    return solution[1::2] - 1j * solution[2::2]
+    return solution[2::2] - 1j * solution[3::2]
 
 
 def fm_deviation_hz(t, v, modulation_hz, start, stop):
