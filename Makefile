@@ -13,7 +13,7 @@ SAMPLES   ?= 0
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch blocks crossings layout layout-plot test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch blocks crossings layout layout-plot flow test check clean
 
 all: netlist
 
@@ -95,6 +95,12 @@ layout-plot: build/layout/nesqo_core.gds layout/plot.py
 build/layout/nesqo_core_merged.spice: build/layout/nesqo_core_magic.spice layout/merge_fingers.py layout/ext_totals.py
 	$(PYTHON) layout/merge_fingers.py nesqo_core $< build/layout $@
 	$(PYTHON) layout/ext_totals.py build/layout nesqo_core $@ || { rm -f $@; exit 1; }
+
+#-----------------------------------------------------------------------
+# Control logic through the stock ORFS flow
+#-----------------------------------------------------------------------
+flow:
+	SIGNOFF_DIR=build/flow flow/run.sh
 
 #-----------------------------------------------------------------------
 # Tests and sign-off
