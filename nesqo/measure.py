@@ -329,3 +329,28 @@ def startup(t, vi, vq, en_edge, stop, final=20e-9, sequence_after=100e-9):
         "q_lead_deg": q_lead_deg(t, vi, vq, at - 5 * period, at + 5 * period),
         "phase_err_deg": phase_error_deg(t, vi, vq, final_start, stop),
     }
+
+
+# ----------------------------------------------------------------------
+# logic pins
+# ----------------------------------------------------------------------
+
+def code(t, pins, at, vdd):
+    """Number read from CMOS pin voltages at one time, most significant pin first.
+
+    A pin caught between 20 % and 80 % of vdd is refused, as it is mid-edge.
+    """
+    if not pins:
+        raise MeasurementError("code: no pins")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"code: vdd must be positive, got {vdd!r}")
+    value = 0
+    for index, v in enumerate(pins):
+        t, v = _trace(t, v, "code")
+        if not t[0] <= at <= t[-1]:
+            raise MeasurementError(f"code: {at:g} s is outside the data [{t[0]:g}, {t[-1]:g}] s")
+        level = float(np.interp(at, t, v))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasurementError(f"code: pin {index} is at {level:.3f} V at {at:g} s, between logic levels")
+        value = 2 * value + (level >= 0.8 * vdd)
+    return value

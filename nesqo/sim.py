@@ -112,9 +112,9 @@ def write_deck(path, title, includes=(), params=None, lines=(), control=()):
     return path
 
 
-def wrdata(path, vectors):
+def wrdata(path, vectors, digits=12):
     """Control lines that write vectors with one time column and a header."""
-    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+    return ["set wr_singlescale", "set wr_vecnames", f"set numdgt={digits}",
             f"wrdata {path} " + " ".join(vectors)]
 
 

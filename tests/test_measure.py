@@ -376,3 +376,31 @@ def test_startup_not_settled():
     t, vi, vq = quadrature_startup(90.0, tau=60e-9)
     with pytest.raises(MeasurementError):
         measure.startup(t, vi, vq, 2e-9, 125e-9)
+
+
+# ----------------------------------------------------------------------
+# logic pins
+# ----------------------------------------------------------------------
+
+def test_code_most_significant_first():
+    t = np.array([0.0, 1.0, 1.2, 3.0])
+    high = np.array([1.8, 1.8, 1.8, 1.8])
+    low = np.zeros(4)
+    rising = np.array([0.0, 0.0, 1.8, 1.8])
+    assert measure.code(t, [high, low, low], 0.5, 1.8) == 4
+    assert measure.code(t, [low, high, high], 0.5, 1.8) == 3
+    assert measure.code(t, [high, low, rising], 0.5, 1.8) == 4
+    assert measure.code(t, [high, low, rising], 2.0, 1.8) == 5
+
+
+def test_code_mid_edge():
+    t = np.array([0.0, 1.0, 1.2, 3.0])
+    rising = np.array([0.0, 0.0, 1.8, 1.8])
+    with pytest.raises(MeasurementError, match="between logic levels"):
+        measure.code(t, [rising], 1.1, 1.8)
+
+
+def test_code_outside_data():
+    t = np.array([0.0, 1.0])
+    with pytest.raises(MeasurementError, match="outside the data"):
+        measure.code(t, [np.zeros(2)], 2.0, 1.8)
