@@ -13,7 +13,7 @@ SAMPLES   ?= 0
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch blocks crossings layout layout-plot flow test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch model cosim blocks crossings layout layout-plot flow test check clean
 
 all: netlist
 
@@ -41,7 +41,7 @@ pydeps:
 # One bench at one corner
 #-----------------------------------------------------------------------
 # The core is simulated from its extraction, so every bench needs the layout.
-osc tune startup startup_edge skew push pn stress power_sch: pydeps netlist layout
+osc tune startup startup_edge skew push pn stress power_sch model cosim: pydeps netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # block benches at tt, each in its own run folder two levels down, with
