@@ -13,7 +13,7 @@ SAMPLES   ?= 0
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch blocks crossings layout layout-plot test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch logic blocks crossings layout layout-plot test check clean
 
 all: netlist
 
@@ -43,6 +43,10 @@ pydeps:
 # The core is simulated from its extraction, so every bench needs the layout.
 osc tune startup startup_edge skew push pn stress power_sch: pydeps netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
+
+# control logic testbenches in Icarus, which need no netlist or layout
+logic:
+	signoff sim $(CONFIG) $@ --corner tt
 
 # block benches at tt, each in its own run folder two levels down, with
 # the models of $(PDK_ROOT) written into the folder's corner.spice

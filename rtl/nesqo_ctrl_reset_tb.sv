@@ -1,0 +1,108 @@
+// -----------------------------------------------------------------------
+// nesqo_ctrl_reset_tb.sv  Reset test of the control logic
+// -----------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module nesqo_ctrl_reset_tb;
+
+  localparam real HALF_NS = 31.25;            // 16 MHz
+
+  logic       clk = 1'b0;
+  logic       rst_n, en_in, en, ready;
+  logic [2:0] band_in, band;
+
+  nesqo_ctrl ctrl (
+    .clk(clk), .rst_n(rst_n), .en_in(en_in), .band_in(band_in),
+    .en(en), .band(band), .ready(ready)
+  );
+
+  always #(HALF_NS) clk = ~clk;
+
+  int failures = 0;
+
+  function automatic void fail(string message);
+    failures++;
+    $display("FAIL at %.3f ns: %s", $realtime, message);
+  endfunction
+
+  function automatic void known_outputs();
+    if ($isunknown(en))    fail($sformatf("en %b", en));
+    if ($isunknown(band))  fail($sformatf("band %b", band));
+    if ($isunknown(ready)) fail($sformatf("ready %b", ready));
+  endfunction
+
+  function automatic void reset_values();
+    if (band !== 3'd4)    fail($sformatf("band %b in reset, expected 100", band));
+    if (ready !== 1'b0)   fail($sformatf("ready %b in reset", ready));
+    if (en !== en_in)     fail($sformatf("en %b in reset with en_in %b", en, en_in));
+  endfunction
+
+  // every output known 0.5 ns after every clock edge, once reset is applied
+  bit armed = 0;
+
+  always @(clk)
+    if (armed) begin
+      #0.5;
+      known_outputs();
+      if (rst_n === 1'b0) reset_values();
+    end
+
+  // --------------------------------------------------------------------
+  // Sequence
+  // --------------------------------------------------------------------
+  // band_in is unknown for the first edges of reset, which the reset
+  // must hold off the band register. EN is high from the start, so
+  // reset alone must keep ready low.
+  initial begin
+    en_in   = 1'b1;
+    band_in = 3'bx;
+    rst_n   = 1'b1;
+    #5;
+    rst_n = 1'b0;
+    #0.1;
+    armed = 1;
+    known_outputs();
+    reset_values();
+
+    repeat (2) @(posedge clk);
+    #10 band_in = 3'd2;
+    repeat (3) @(posedge clk);
+    #20 rst_n = 1'b1;
+
+    // running: ready and a band change
+    repeat (5) @(posedge clk);
+    #10;
+    if (ready !== 1'b1) fail("ready not high five edges after reset was released with EN high");
+    if (band !== 3'd2) fail($sformatf("band %0d after release, expected 2", band));
+    band_in = 3'd7;
+
+    // reset applied between edges takes effect at once
+    @(posedge clk);
+    #25 rst_n = 1'b0;
+    #0.1;
+    known_outputs();
+    reset_values();
+
+    // EN low and high again in reset, then released with EN low
+    repeat (2) @(posedge clk);
+    #15 en_in = 1'b0;
+    @(posedge clk);
+    #15 en_in = 1'b1;
+    @(posedge clk);
+    #15 en_in = 1'b0;
+    @(posedge clk);
+    #40 rst_n = 1'b1;
+    #0.1;
+    known_outputs();
+    repeat (2) @(posedge clk);
+    #10 en_in = 1'b1;
+    repeat (6) @(posedge clk);
+    #10;
+    if (ready !== 1'b1 || band !== 3'd7)
+      fail($sformatf("ready %b band %0d after the second release, expected 1 and 7", ready, band));
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
