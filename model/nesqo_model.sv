@@ -46,11 +46,16 @@ module nesqo_model #(
   string need [KEYS] = '{"band_fit", "vtune", "f_ghz", "bit_u", "vdd0", "ks_mhz_per_v", "kd_mhz_per_v",
                      "fc_mhz", "q_lead_deg", "t90_ns", "lo_vpp", "l1m_dbc"};
 
+  int  f_points;
+  bit  bit_seen [3];
+
   function automatic void put(string key, int index, real value);
+    if (index < 0 || index >= MAX_POINTS || (key == "bit_u" && index >= 3))
+      $fatal(1, "%s: index %0d of %s out of range", file, index, key);
     if      (key == "band_fit")     band_fit = int'(value);
     else if (key == "vtune")        table_v[index] = value;
     else if (key == "f_ghz")        table_u[index] = 1.0 / (value * value);
-    else if (key == "bit_u")        bit_u[index] = value;
+    else if (key == "bit_u")        begin bit_u[index] = value; bit_seen[index] = 1; end
     else if (key == "vdd0")         vdd0 = value;
     else if (key == "ks_mhz_per_v") ks = value * 1e6;
     else if (key == "kd_mhz_per_v") kd = value * 1e6;
@@ -60,7 +65,8 @@ module nesqo_model #(
     else if (key == "lo_vpp")       lo_vpp = value;
     else if (key == "l1m_dbc")      l1m = value;
     else $fatal(1, "%s: unknown parameter %s", file, key);
-    if (key == "vtune" && index + 1 > points) points = index + 1;
+    if (key == "vtune") points++;
+    if (key == "f_ghz") f_points++;
     for (int k = 0; k < KEYS; k++)
       if (need[k] == key) seen[k] = 1;
   endfunction
@@ -72,6 +78,7 @@ module nesqo_model #(
 
     void'($value$plusargs("nesqo_params=%s", file));
     points = 0;
+    f_points = 0;
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "%s: cannot open", file);
     while (!$feof(fd)) begin
@@ -83,7 +90,9 @@ module nesqo_model #(
 
     for (int k = 0; k < KEYS; k++)
       if (!seen[k]) $fatal(1, "%s: no %s", file, need[k]);
-    if (points < 2 || points > MAX_POINTS) $fatal(1, "%s: %0d tuning points", file, points);
+    if (points < 2 || points != f_points) $fatal(1, "%s: %0d VTUNE and %0d f_ghz points", file, points, f_points);
+    for (int k = 0; k < 3; k++)
+      if (!bit_seen[k]) $fatal(1, "%s: no bit_u %0d", file, k);
     for (int k = 1; k < points; k++)
       if (table_v[k] <= table_v[k - 1]) $fatal(1, "%s: VTUNE points must rise", file);
   end

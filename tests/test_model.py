@@ -216,3 +216,13 @@ def test_model_phase_noise_at_1mhz(tmp_path):
     steps = 2 * np.pi * (record[lag::lag, 1] - record[:-lag:lag, 1])
     level = 10 * np.log10(steps.var() / (tau * (2 * np.pi * 1e6) ** 2))
     assert level == pytest.approx(-100.0, abs=0.5)
+
+
+@pytest.mark.parametrize("drop", ["f_ghz 4", "bit_u 1"])
+def test_model_refuses_a_short_parameter_file(tmp_path, drop):
+    model.write_params(tmp_path / "nesqo_model.par", SCALARS, VTUNE, TABLE, STEPS)
+    lines = (tmp_path / "nesqo_model.par").read_text().splitlines()
+    (tmp_path / "nesqo_model.par").write_text("\n".join(line for line in lines if not line.startswith(drop)) + "\n")
+    (tmp_path / "points.txt").write_text("2 0.7 1.8\n")
+    with pytest.raises(AssertionError):
+        icarus(tmp_path, "+points=points.txt", "+out=static.txt", "+hold_ns=100")
