@@ -643,3 +643,63 @@ from NG to VSS put the corner near 5 kHz; NG's noise fell from 19.4 to 7.5
 nV/rtHz at 100 kHz and from 1.78 to 0.69 nV/rtHz at 1 MHz. The branch current
 at 420 ns after EN moved by 0.03 % (tail block bench), so the EN kick of
 failure 8 is unchanged.
+
+50. A ripple written as a long PWL never reached the supply
+-----------------------------------------------------------
+
+The model bench first put its two sine ripples on VDD as one PWL of 741
+points through ``alter``. ngspice refused the line with ``alter: too many
+args``, ran the transient on a clean supply and exited 0, so the fit read a
+response of noise. Each sine now has a run of its own through ``alter
+@vdd[sin]``, and ``too many args`` is one of the failures that the run reader
+looks for in every ngspice log.
+
+51. The settle test under a fast ripple
+---------------------------------------
+
+With a 64 MHz ripple on VDD the LO swing moves by more than the settle test's
+0.5 % in every 10 ns, so a ripple run never read as settled. The ripple windows
+now start where the model bench's nominal static run, at the same setting with
+a clean supply, passed the test (13.5 ns after EN at tt).
+
+52. A first-order high-pass does not hold the ripple response
+-------------------------------------------------------------
+
+The transistors' df/dVDD at the 2.44 GHz setting reads 4.6 MHz/V static, 16.4
+MHz/V leading the ripple by 124 degrees at 8 MHz, 23.6 MHz/V at 16 MHz, 36.2
+at 67 degrees at 32 MHz and 47.9 at 40 degrees at 64 MHz (model bench at tt
+and two extra sine runs). No Ks + Kd jx/(1 + jx) leads by more than 90
+degrees, so a second path, falling above a few MHz, adds to the gate network's
+high-pass. Fitted to 8 and 64 MHz the model's 16 MHz sideband read 2.58 dB low,
+to 8 and 32 MHz 1.8 dB low, and to 32 and 64 MHz 2.45 dB low. Fits to the
+magnitudes alone came within 0.69 dB only with Kd negative, which would move the
+carrier the wrong way for a supply step, and are not used. The bench fits 8 and
+32 MHz, and row ``model_ripple`` stays open.
+
+53. Correlated deviates in the phase walk
+-----------------------------------------
+
+The model's phase walk first drew its Gaussian steps by Box and Muller from
+two consecutive ``$random`` values. The phase's increment variance then fell
+with the lag, 25 % low over 100 steps and 4 times low over 400, so the level
+at 1 MHz depended on how it was read. ``$dist_normal`` gives steps whose
+variance grows linearly with the lag within the spread of 16,000 samples,
+and the known-answer test reads -100.0 dBc/Hz within 0.5 dB.
+
+54. d_cosim holds its outputs at zero through the operating point
+-----------------------------------------------------------------
+
+The logic's outputs start at 0 in ngspice's operating point, because d_cosim
+starts Icarus at the first time step, so the core's operating point saw band
+0 and the band bank drifted for about 100 ns after reset set band 4. The
+cosim wrapper sends band bit 2 inverted and an inverting bridge restores it,
+so the operating point sees band 4, the reset value.
+
+55. Ready came back during a short EN low pulse
+-----------------------------------------------
+
+The first control logic cleared its start-up count only once the synchronised
+EN was low, and gated ready with EN. When EN fell and rose again within two
+clock edges, ready rose with EN while the oscillator was restarting (logic
+bench). EN low now clears the count at once, as in a reset synchroniser, and
+ready is the last stage of the count.
