@@ -9,7 +9,7 @@ import numpy as np
 from nesqo import MeasurementError, figures, measure, model, sim, wave
 
 TARGET = 2.44e9
-TOLERANCE = 5e6
+TOLERANCE = 5e6     # static run at the searched setting
 
 # tuning table of the setting's band, the points that check it, and bits
 FIT_VTUNE = (0.2, 0.4, 0.7, 1.1, 1.6)
@@ -50,9 +50,11 @@ vdd_min = float(os.environ["SIGNOFF_VDD_MIN"])
 vdd_max = float(os.environ["SIGNOFF_VDD_MAX"])
 if corner.name not in L1M_DBC:
     raise MeasurementError(f"model: no phase-noise estimate recorded for corner {corner.name}")
-setting_band, setting_vtune = sim.STARTS[corner.name][:2] if corner.name in sim.STARTS else (None, None)
-if setting_band is None:
-    raise MeasurementError(f"model: no 2.44 GHz setting recorded for corner {corner.name} in sim.STARTS")
+
+# setting for 2.44 GHz, searched from the corner's recorded one
+search = sim.find_setting(lambda points: sim.oscillator_frequencies(corner, corner.folder / "search", points, STOPS),
+                          **sim.search_start(corner.name))
+setting_band, setting_vtune = search.band, search.vtune
 tran = f"tran {sim.number(MAX_STEP / 2)} {{}} 0 {sim.number(MAX_STEP)}"
 params = {"ten": sim.EN_EDGE, **sim.band_bits(setting_band), "vtune": setting_vtune, "sig": 0}
 
@@ -120,8 +122,8 @@ for index, vdd in enumerate(supplies):
 setting_hz = static_hz[nominal]
 print(f"setting: band {setting_band}, VTUNE {setting_vtune:.4f} V, {setting_hz / 1e9:.5f} GHz")
 if abs(setting_hz - TARGET) > TOLERANCE:
-    raise MeasurementError(f"model: the recorded setting gives {setting_hz / 1e9:.5f} GHz, more than "
-                           f"{TOLERANCE / 1e6:g} MHz from {TARGET / 1e9:g} GHz (update sim.STARTS)")
+    raise MeasurementError(f"model: the static run at the searched setting gives {setting_hz / 1e9:.5f} GHz, "
+                           f"more than {TOLERANCE / 1e6:g} MHz from {TARGET / 1e9:g} GHz")
 
 # ripple responses: df/dVDD phasors at the sine lines, deviation at the square's.
 # A 64 MHz ripple moves the LO swing by more than the settle test allows, so
