@@ -94,7 +94,7 @@ def fm_phasors_hz(t, v, modulation_hz, start, stop):
     modulation_hz = np.atleast_1d(np.asarray(modulation_hz, dtype=float))
     if modulation_hz.size == 0 or (modulation_hz <= 0).any():
         raise MeasurementError("fm_phasors_hz: modulation frequencies must be positive")
-    if stop - start < 1.0 / modulation_hz.min():
+    if stop - start < (1 - 1e-9) / modulation_hz.min():
         raise MeasurementError("fm_phasors_hz: the window is shorter than one modulation period")
     times = measure.crossings(t, v)
     times = times[(times >= start) & (times <= stop)]

@@ -109,7 +109,7 @@ def phase_sideband_dbc(t, phase_cycles, modulation_hz, start, stop):
     if t.ndim != 1 or t.shape != phase.shape or not np.isfinite(phase).all():
         raise MeasurementError("phase_sideband_dbc: time and phase must be finite traces of one length")
     inside = (t >= start) & (t <= stop)
-    if stop - start < 1.0 / modulation_hz or inside.sum() < 20:
+    if stop - start < (1 - 1e-9) / modulation_hz or inside.sum() < 20:
         raise MeasurementError("phase_sideband_dbc: the window holds less than one modulation period")
     t, phase = t[inside], phase[inside]
     angle = 2 * np.pi * modulation_hz * t

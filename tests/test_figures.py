@@ -142,3 +142,11 @@ def test_kvco_min_repeated_point():
 def test_kvco_min_empty():
     with pytest.raises(MeasurementError):
         figures.kvco_min_mhz_per_v({})
+
+
+def test_fm_phasors_take_a_window_of_exactly_one_period():
+    t = np.arange(0.0, 200e-9, 2e-12)
+    v = np.sin(2 * np.pi * (2.44e9 * t + 300e3 / (2 * np.pi * 8e6) * (1 - np.cos(2 * np.pi * 8e6 * t))))
+    first = 26.4e-9
+    (phasor,) = figures.fm_phasors_hz(t, v, [8e6], first, first + 125e-9)
+    assert phasor == pytest.approx(-300e3j, abs=5e3)
