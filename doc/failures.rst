@@ -703,3 +703,13 @@ EN was low, and gated ready with EN. When EN fell and rose again within two
 clock edges, ready rose with EN while the oscillator was restarting (logic
 bench). EN low now clears the count at once, as in a reset synchroniser, and
 ready is the last stage of the count.
+
+56. A planted slip that stopped the tuning
+------------------------------------------
+
+The first circuit fault aimed at the model returned the varactor gates to VDD.
+With the gates at 1.8 V the varactors never invert between VTUNE 0.2 and
+1.6 V, band 3 then spans 2.4196 to 2.4215 GHz at tt, and the model bench's
+search found no 2.44 GHz setting, so the bench failed without a figure. The
+fault now returns the well leg RW to VDD, which leaves the circuit tunable and
+takes the static pushing at ss_cold from 7.90 to 30.65 MHz/V.
