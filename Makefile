@@ -13,7 +13,7 @@ SAMPLES   ?= 0
 # bench scripts import the measurement package from this tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch model cosim logic blocks crossings layout layout-plot flow test check clean
+.PHONY: all pydeps netlist osc tune startup startup_edge skew push pn stress power_sch model cosim logic blocks crossings layout layout-plot datasheet-plots flow test check clean
 
 all: netlist
 
@@ -118,6 +118,13 @@ check: netlist layout test
 	  signoff run $$config || status=1; \
 	done; \
 	echo; echo "Pending rows (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Datasheet curves from the benches of a signoff run (make check), written
+# into doc/ beside the datasheet
+RUN ?= build/signoff/nesqo/spec
+
+datasheet-plots: pydeps
+	$(PYTHON) doc/plots.py $(RUN) doc
 
 clean:
 	rm -rf build
