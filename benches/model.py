@@ -22,14 +22,14 @@ SETTLED = 40e-9
 CYCLES = 60
 MAX_STEP = 4e-12
 
-# Sines at 8 and 32 MHz fit the high-pass; the 16 MHz square checks it.
+# Sines at 12 and 32 MHz fit the high-pass; the 16 MHz square checks it.
 # Each run holds whole periods after it settles.
-SINE_HZ = (8e6, 32e6)
+SINE_HZ = (12e6, 32e6)
 SINE_V = 0.01
 SQUARE_HZ = 16e6
 SQUARE_VPP = 0.02
 RIPPLE_SETTLED = 45e-9
-WINDOWS = {8e6: 125e-9, 32e6: 62.5e-9, 16e6: 125e-9}
+WINDOWS = {12e6: 1 / 12e6, 32e6: 2 / 32e6, 16e6: 1 / 16e6}
 
 # frequency points settled 13 to 17 ns after EN at tt
 STOPS = (32e-9,) + sim.STOPS

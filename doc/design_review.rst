@@ -340,7 +340,7 @@ column now runs with the extracted core.
      - One pushing coefficient cannot carry static and 16 MHz pushing.
      - model wrong for loop simulations
      - The model carries Ks from the end supplies and Kd with a first-order
-       high-pass fitted to 8 and 32 MHz sine ripples at the 2.44 GHz setting.
+       high-pass fitted to 12 and 32 MHz sine ripples at the 2.44 GHz setting.
      - Rows ``model_static`` (model against the transistors' slope over five
        supplies) and ``model_ripple`` (model's 16 MHz sideband against the
        transistors' on the square) of the model bench. At tt Ks is 4.62 MHz/V

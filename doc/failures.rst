@@ -673,8 +673,10 @@ degrees, so a second path, falling above a few MHz, adds to the gate network's
 high-pass. Fitted to 8 and 64 MHz the model's 16 MHz sideband read 2.58 dB low,
 to 8 and 32 MHz 1.8 dB low, and to 32 and 64 MHz 2.45 dB low. Fits to the
 magnitudes alone came within 0.69 dB only with Kd negative, which would move the
-carrier the wrong way for a supply step, and are not used. The bench fits 8 and
-32 MHz, and row ``model_ripple`` stays open.
+carrier the wrong way for a supply step, and are not used. Fitted to 12 and 32
+MHz, with one period of each ripple, it read 1.87 dB low at tt and 2.42 at
+ss_hot against 1.80 and 2.79 from 8 and 32 MHz. The bench fits 12 and 32 MHz,
+whose runs are the shorter, and row ``model_ripple`` stays open.
 
 53. Correlated deviates in the phase walk
 -----------------------------------------
@@ -713,3 +715,16 @@ With the gates at 1.8 V the varactors never invert between VTUNE 0.2 and
 search found no 2.44 GHz setting, so the bench failed without a figure. The
 fault now returns the well leg RW to VDD, which leaves the circuit tunable and
 takes the static pushing at ss_cold from 7.90 to 30.65 MHz/V.
+
+57. The band switch crept after a band change
+---------------------------------------------
+
+With the logic driving the band pins through d_cosim, a change from band 4 to
+3 on a clock edge settled in 52.7 ns at tt and 101.6 ns at ss_hot against the
+100 ns of row ``band_switch`` (clean-clone ``.ci/run`` of db54714). The switch
+that opens leaves its two ends and its MIMs' bottom plates to re-bias to VBS
+through 90 kOhm each, about 27 ns a time constant, and the frequency crept
+with them for tens of nanoseconds. The bias resistors are now 33 um of poly
+(about 30 kOhm), which still puts some 230 times a unit MIM's reactance across
+it at 2.44 GHz. ``cosim`` at ss_hot then settled in 46.1 ns, and ``pn`` at tt
+read -114.48 against -114.68 dBc/Hz at 1 MHz (``signoff sim`` on a copy).

@@ -101,9 +101,9 @@ left.set_xlabel("time (ns)")
 left.set_ylabel("V")
 left.legend(fontsize=8)
 late = t > t[-1] - 2
-right.plot(t[late], lo_i[late], label="I")
-right.plot(t[late], lo_q[late], label="Q")
-right.set_xlabel("time (ns)")
+right.plot(t[late] - t[late][0], lo_i[late], label="I")
+right.plot(t[late] - t[late][0], lo_q[late], label="Q")
+right.set_xlabel(f"time after {t[late][0]:.0f} ns (ns)")
 right.legend(fontsize=8)
 save(fig, "startup.png")
 

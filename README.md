@@ -51,6 +51,8 @@ above them are hand-written SPICE in `spice/`.
 | `nesqo_core` | SPICE | both pairs, four followers, tail, varactors and band banks: the drawn block, which every bench simulates from its extraction |
 | `nesqo_core_wired` | SPICE | the schematic core with the faithful extraction's wire loads (about 370 fF per tank node and 255 fF per source node), for the schematic power bench only (`spice/nesqo_wires.spice`) |
 | `nesqo` | SPICE | the IP: core, four inductor halves and two buffers |
+| `nesqo_ctrl` | SystemVerilog | control logic: EN passed through, band code registered on the 16 MHz clock, ready from a start-up count (`rtl/`) |
+| `nesqo_model` | SystemVerilog | real-number model of the LO, fitted per corner by the model bench (`model/`) |
 | `ind_q10` | SPICE model | 2.0 nH tank half with series R for Q = 10 at 2.44 GHz at every corner |
 | `mixer_lo` | SPICE model | next stage: a Gilbert mixer's LO port, two nfet_01v8 pairs on 0.25 mA tails, poly loads, 30 fF per pin |
 
@@ -205,8 +207,10 @@ is the one that `signoff/nesqo_core.toml` judges and that every bench of
 
 ## 6. Use
 
-The build needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, netgen,
-KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool.
+The build needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice with its d_cosim
+and Icarus libraries, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with NumPy, matplotlib and pytest, and
+`signoff`, the project's sign-off tool.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -215,14 +219,17 @@ make osc            # the whole oscillator at tt, printing its figures
 make check          # netlists, layout, pytest, signoff run on each configuration, pending list
 ```
 
-`make tune`, `make startup`, `make startup_edge`, `make skew`, `make push`, `make pn`, `make power_sch` and
-`make stress` run one bench, `CORNER=ss_hot` picks another corner and `SAMPLES=20` adds
+`make tune`, `make startup`, `make startup_edge`, `make skew`, `make push`, `make pn`, `make power_sch`,
+`make stress`, `make model` and `make cosim` run one bench, `CORNER=ss_hot` picks another corner and `SAMPLES=20` adds
 the mismatch samples where a row asks for them. `make layout` builds the drawn core,
 its LVS schematic and the merged extraction in `build/layout/`. `make blocks` runs the
 block benches in `benches/blocks/` at tt, and `make crossings` runs them and `osc` at the
 crossings of the corner ranges, outside CI (results in `doc/crossings.rst`). The Makefile puts this
 tree on `PYTHONPATH` for the bench scripts and stops with a message when NumPy or pytest
-is missing. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+is missing. `make logic` runs the control logic's Icarus testbenches and `make flow` takes it through
+the stock OpenROAD flow into `build/flow`. `make datasheet-plots` redraws the datasheet's
+curves in `doc/` from the benches of a `make check` run (`RUN=` names another run's
+`spec` folder). CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## 7. Verification
 
@@ -259,6 +266,18 @@ half that step (`benches/push.py --max-step 2e-12`, extracted core, b2cd0f8) the
 pushing moved from 5.861 to 5.825 MHz/V at tt and from 9.602 to 9.548 at ss_cold, and
 the 16 MHz pushing from 30.71 to 29.85 MHz/V at tt and from 38.91 to 39.78 at ss_cold.
 
+The model bench (`benches/model.py`) searches the 2.44 GHz setting at its corner,
+simulates the extracted core (a tuning table, band-bit steps, five supplies, sine ripples
+at 12 and 32 MHz and the 16 MHz square), fits the model with `nesqo/model.py` and runs it
+in Icarus at points that the fit did not use. `logic` runs the control logic around the
+model in a self-checking Icarus testbench and a reset test that fails on any unknown
+output. `flow` takes the logic through the stock OpenROAD flow on sky130hd and times the
+routed result at the slow and fast Liberty corners with a 5 % derate. `cosim` runs the
+logic in Icarus through ngspice's d_cosim, driving the band pins of the whole circuit
+through bridges with 200 ps edges, and changes the band on a clock edge mid-run.
+
 Each planted fault is a patch in `tests/faults/` with a `[[fault]]` entry in the
 configuration that it targets: the Q buffer's outputs exchanged at the top level (row
-`sequence`) and two wires of a pair device exchanged in the layout script (LVS).
+`sequence`), the varactor well leg returned to VDD in the schematic and the layout script
+together (row `model_ks`), two wires of a pair device exchanged in the layout script
+(LVS), and the band code registered on the falling clock edge (row `logic_bench`).
