@@ -724,7 +724,11 @@ With the logic driving the band pins through d_cosim, a change from band 4 to
 100 ns of row ``band_switch`` (clean-clone ``.ci/run`` of db54714). The switch
 that opens leaves its two ends and its MIMs' bottom plates to re-bias to VBS
 through 90 kOhm each, about 27 ns a time constant, and the frequency crept
-with them for tens of nanoseconds. The bias resistors are now 33 um of poly
-(about 30 kOhm), which still puts some 230 times a unit MIM's reactance across
-it at 2.44 GHz. ``cosim`` at ss_hot then settled in 46.1 ns, and ``pn`` at tt
-read -114.48 against -114.68 dBc/Hz at 1 MHz (``signoff sim`` on a copy).
+with them for tens of nanoseconds. Lower resistors settle sooner but let more
+of VBS, which follows VDD, reach the switch ends at 16 MHz. At ss_hot, 90 kOhm
+(99.5 um of poly) read 101.6 ns and 32.3 MHz/V of 16 MHz pushing, 30 kOhm (33
+um) 46.1 ns and 37.2 MHz/V, and 60 kOhm (66 um) 75.6 ns and 34.0 MHz/V
+(``cosim`` and ``model`` by ``signoff sim`` on copies, and the clean-clone
+``.ci/run`` of 6eb46f9 for 30 kOhm). The bias resistors are now 66 um, which
+meets the row with a quarter to spare for 0.45 dB more of the ripple spur,
+itself still open.

@@ -482,8 +482,8 @@ proc bank_switches {name side caps} {
     # bias resistors next, their switch-node ends at the bottom
     set row {}
     for {set u 1} {$u <= 7} {incr u} {
-        lappend row [list xrp${u}_$side 0.35 33 ${side}_XP$u VBS]
-        lappend row [list xrn${u}_$side 0.35 33 ${side}_XN$u VBS]
+        lappend row [list xrp${u}_$side 0.35 66 ${side}_XP$u VBS]
+        lappend row [list xrn${u}_$side 0.35 66 ${side}_XN$u VBS]
     }
     resrow $name $row
     for {set k 0} {$k <= 2} {incr k} {

@@ -111,11 +111,11 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l29 sig_type=std_logic lab=XP1}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l30 sig_type=std_logic lab=XN1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l31 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l32 sig_type=std_logic lab=VBS}
-C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=RP1 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=RP1 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 120 0 1 {name=l33 sig_type=std_logic lab=XP1}
 C {devices/lab_pin.sym} 400 180 0 1 {name=l34 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 150 0 0 {name=RN1 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 150 0 0 {name=RN1 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 120 0 1 {name=l36 sig_type=std_logic lab=XN1}
 C {devices/lab_pin.sym} 520 180 0 1 {name=l37 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 150 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -215,11 +215,11 @@ C {devices/lab_pin.sym} 420 420 0 1 {name=l59 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 420 480 0 1 {name=l60 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 380 450 0 0 {name=l61 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l62 sig_type=std_logic lab=VBS}
-C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=RP2 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=RP2 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l63 sig_type=std_logic lab=XP2}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l64 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=RN2 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=RN2 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l66 sig_type=std_logic lab=XN2}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l67 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
@@ -247,11 +247,11 @@ C {devices/lab_pin.sym} 780 420 0 1 {name=l73 sig_type=std_logic lab=XP3}
 C {devices/lab_pin.sym} 780 480 0 1 {name=l74 sig_type=std_logic lab=XN3}
 C {devices/lab_pin.sym} 740 450 0 0 {name=l75 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 780 450 0 1 {name=l76 sig_type=std_logic lab=VBS}
-C {sky130_fd_pr/res_high_po.sym} 760 600 0 0 {name=RP3 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 760 600 0 0 {name=RP3 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 760 570 0 1 {name=l77 sig_type=std_logic lab=XP3}
 C {devices/lab_pin.sym} 760 630 0 1 {name=l78 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 880 600 0 0 {name=RN3 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 600 0 0 {name=RN3 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 570 0 1 {name=l80 sig_type=std_logic lab=XN3}
 C {devices/lab_pin.sym} 880 630 0 1 {name=l81 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l82 sig_type=std_logic lab=VSS}
@@ -351,11 +351,11 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l103 sig_type=std_logic lab=XP4}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l104 sig_type=std_logic lab=XN4}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l105 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l106 sig_type=std_logic lab=VBS}
-C {sky130_fd_pr/res_high_po.sym} 400 1050 0 0 {name=RP4 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1050 0 0 {name=RP4 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1020 0 1 {name=l107 sig_type=std_logic lab=XP4}
 C {devices/lab_pin.sym} 400 1080 0 1 {name=l108 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 380 1050 0 0 {name=l109 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 1050 0 0 {name=RN4 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 1050 0 0 {name=RN4 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1020 0 1 {name=l110 sig_type=std_logic lab=XN4}
 C {devices/lab_pin.sym} 520 1080 0 1 {name=l111 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 500 1050 0 0 {name=l112 sig_type=std_logic lab=VSS}
@@ -383,11 +383,11 @@ C {devices/lab_pin.sym} 780 870 0 1 {name=l117 sig_type=std_logic lab=XP5}
 C {devices/lab_pin.sym} 780 930 0 1 {name=l118 sig_type=std_logic lab=XN5}
 C {devices/lab_pin.sym} 740 900 0 0 {name=l119 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 780 900 0 1 {name=l120 sig_type=std_logic lab=VBS}
-C {sky130_fd_pr/res_high_po.sym} 760 1050 0 0 {name=RP5 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 760 1050 0 0 {name=RP5 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 760 1020 0 1 {name=l121 sig_type=std_logic lab=XP5}
 C {devices/lab_pin.sym} 760 1080 0 1 {name=l122 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 740 1050 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 880 1050 0 0 {name=RN5 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 1050 0 0 {name=RN5 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 1020 0 1 {name=l124 sig_type=std_logic lab=XN5}
 C {devices/lab_pin.sym} 880 1080 0 1 {name=l125 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 860 1050 0 0 {name=l126 sig_type=std_logic lab=VSS}
@@ -415,11 +415,11 @@ C {devices/lab_pin.sym} 1140 870 0 1 {name=l131 sig_type=std_logic lab=XP6}
 C {devices/lab_pin.sym} 1140 930 0 1 {name=l132 sig_type=std_logic lab=XN6}
 C {devices/lab_pin.sym} 1100 900 0 0 {name=l133 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1140 900 0 1 {name=l134 sig_type=std_logic lab=VBS}
-C {sky130_fd_pr/res_high_po.sym} 1120 1050 0 0 {name=RP6 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 1050 0 0 {name=RP6 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 1020 0 1 {name=l135 sig_type=std_logic lab=XP6}
 C {devices/lab_pin.sym} 1120 1080 0 1 {name=l136 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1100 1050 0 0 {name=l137 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1240 1050 0 0 {name=RN6 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 1050 0 0 {name=RN6 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1240 1020 0 1 {name=l138 sig_type=std_logic lab=XN6}
 C {devices/lab_pin.sym} 1240 1080 0 1 {name=l139 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1220 1050 0 0 {name=l140 sig_type=std_logic lab=VSS}
@@ -447,11 +447,11 @@ C {devices/lab_pin.sym} 1500 870 0 1 {name=l145 sig_type=std_logic lab=XP7}
 C {devices/lab_pin.sym} 1500 930 0 1 {name=l146 sig_type=std_logic lab=XN7}
 C {devices/lab_pin.sym} 1460 900 0 0 {name=l147 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1500 900 0 1 {name=l148 sig_type=std_logic lab=VBS}
-C {sky130_fd_pr/res_high_po.sym} 1480 1050 0 0 {name=RP7 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 1050 0 0 {name=RP7 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 1020 0 1 {name=l149 sig_type=std_logic lab=XP7}
 C {devices/lab_pin.sym} 1480 1080 0 1 {name=l150 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1460 1050 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1600 1050 0 0 {name=RN7 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1050 0 0 {name=RN7 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1020 0 1 {name=l152 sig_type=std_logic lab=XN7}
 C {devices/lab_pin.sym} 1600 1080 0 1 {name=l153 sig_type=std_logic lab=VBS}
 C {devices/lab_pin.sym} 1580 1050 0 0 {name=l154 sig_type=std_logic lab=VSS}
