@@ -200,7 +200,195 @@ pair may exceed 1.95 V. The inductors are the specification's lumped models, a
 2.0 nH half with a series resistance for a Q of 10 at 2.44 GHz at every corner,
 kept outside the drawn core.
 
-RESULTS
+5. Results
+----------
+
+Every figure below comes from one clean-clone ``.ci/run`` of 5148cc7 with an empty HOME: ``signoff run`` of
+``signoff/nesqo.toml``, with the core simulated from its extraction (Magic's
+netlist with fingers merged and every net's capacitance as the ``.ext`` files
+hold it) and the buffers from their schematic, at the four corners of section 4.
+Each row says whether it is extracted, schematic or model. Phase noise is an
+estimate: the ISF part from charge injected at twelve phases per tank node from
+one stored steady state, with ``.noise`` densities at the operating point, plus
+direct FM through the lines that set a tank capacitance. Rows marked open are on
+the project's pending list. The curves of sections 8 to 11 are drawn from the
+benches of the same run by ``make datasheet-plots`` (``doc/plots.py``).
+
+The table below holds every row of the specification and the project's own rows at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 9 9 9 9 22
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - From
+   * - LO swing at the mixer input (V)
+     - at least 0.6
+     - 1.231
+     - 1.224
+     - 1.309
+     - 1.127
+     - extracted
+   * - Supply power (mW)
+     - at most 20, tt
+     - 18.10
+     -
+     -
+     -
+     - extracted
+   * - Supply power, wired schematic core (mW)
+     - at most 20, tt
+     - 18.30
+     -
+     -
+     -
+     - schematic
+   * - Lowest frequency, any band (GHz)
+     - at most 2.36
+     - 2.171
+     - 2.121
+     - 2.076
+     - 2.256
+     - extracted
+   * - Highest frequency, any band (GHz)
+     - at least 2.52
+     - 2.651
+     - 2.591
+     - 2.602
+     - 2.715
+     - extracted
+   * - Smallest band overlap in 2.36 to 2.52 GHz (MHz)
+     - at least 0
+     - 61.2
+     - 85.1
+     - 74.6
+     - 48.2
+     - extracted
+   * - Smallest Kvco, VTUNE 0.2, 0.4 and 1.6 V (MHz/V)
+     - at least 5
+     - 24.98
+     - 44.27
+     - 5.56
+     - 13.24
+     - extracted
+   * - EN to 90 % amplitude, band 4 (ns)
+     - at most 100
+     - 11.6
+     - 15.8
+     - 16.7
+     - 9.1
+     - extracted
+   * - EN to 90 % amplitude, band 7 at 1.6 V and band 0 at 0.2 V (ns)
+     - at most 100
+     - 13.0
+     - 20.7
+     - 18.9
+     - 9.6
+     - extracted
+   * - Q lead 100 ns after EN, band 4 (degrees)
+     - 87.5 to 92.5
+     - 89.50
+     - 90.54
+     - 90.54
+     - 88.82
+     - extracted
+   * - Q lead 100 ns after EN, edge settings (degrees)
+     - 87.5 to 92.5
+     - 91.46
+     - 91.26
+     - 92.24
+     - 88.89
+     - extracted
+   * - Phase error, Q inductors 0.1 % larger (degrees)
+     - at most 2.5
+     - 1.70
+     - 0.49
+     - 0.60
+     - 2.18
+     - extracted
+   * - Phase noise at 1 MHz (dBc/Hz)
+     - at most -110
+     - -114.9
+     - -115.0
+     - -114.2
+     - -113.1
+     - extracted, estimate
+   * - Phase noise at 100 kHz (dBc/Hz)
+     - at most -85, stretch
+     - -86.4
+     - -87.8
+     - -85.1
+     - -83.4
+     - extracted, estimate
+   * - Static supply pushing (MHz/V)
+     - at most 20
+     - 4.93
+     - 8.73
+     - 8.46
+     - 4.19
+     - extracted
+   * - Pushing at a 16 MHz square ripple (MHz/V), open
+     - at most 20
+     - 25.0
+     - 34.0
+     - 33.6
+     - 15.0
+     - extracted
+   * - Largest terminal-pair voltage (V)
+     - at most 1.95
+     - 1.935
+     - 1.937
+     - 1.938
+     - 1.934
+     - extracted
+   * - Band change settled after the clock edge (ns)
+     - at most 100
+     - 39.9
+     - 75.5
+     - 33.3
+     - 19.3
+     - extracted, with logic
+   * - Model frequency error across VTUNE (%)
+     - at most 1
+     - 0.193
+     - 0.173
+     - 0.198
+     - 0.177
+     - model against extracted
+   * - Model static pushing error (MHz/V)
+     - at most 1
+     - 0.007
+     - 0.045
+     - 0.012
+     - 0.001
+     - model against extracted
+   * - Model 16 MHz sideband error (dB), open
+     - -1 to 1
+     - -2.02
+     - -2.65
+     - -0.18
+     - -0.84
+     - model against extracted
+   * - 16 MHz ripple spur (dBc)
+     - at most -45, stretch
+     - -42.1
+     - -40.0
+     - -37.7
+     - -45.4
+     - model
+
+The mismatch rows ran 20 fixed-seed samples at tt on the extracted core. The
+quadrature error stayed at or under 2.07 degrees (limit 2.5), Q led I by
+no less than 87.93 degrees 100 ns after EN, and start-up took at most
+12.20 ns. In the same run ``signoff/nesqo_core.toml`` passed DRC, LVS,
+the extraction and its per-net check and its planted layout fault, and left its row
+``tank_balance`` open. The logic rows read 0.0 failures, 0.0 violations,
+4.114 ns of setup slack and 0.103 ns of hold slack.
 
 6. Control logic
 ----------------
@@ -213,7 +401,54 @@ fourth rising edge after EN (187.5 to 250 ns), well after the 100 ns start-up.
 Reset gives band 4 and ready low. band_in must come from the same clock domain,
 because it has no synchroniser of its own.
 
-CONTROLRESULTS
+The control logic's bench, reset test and flow read as below (clean-clone ``.ci/run`` of 5148cc7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Check
+     - Result
+   * - self-checking bench around the model and reset test
+     - 0.0 failed checks
+   * - routed with the stock flow on sky130hd
+     - 0.0 DRC, antenna, slew and capacitance violations
+   * - worst setup slack, slow and fast Liberty, 5 % derate
+     - 4.114 ns (the 5 ns bound on the EN pass-through)
+   * - worst hold slack, slow and fast Liberty, 5 % derate
+     - 0.103 ns
+
+In the whole circuit at each corner, ``cosim`` runs the logic in Icarus through ngspice's d_cosim, drives B[2:0] through bridges with 200 ps edges and 1 kOhm into the pins, and moves band 4 to 3 on a clock edge (clean-clone ``.ci/run`` of 5148cc7, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - f at band 4, VTUNE 0.9 V (GHz)
+     - 2.32458
+     - 2.26975
+     - 2.26468
+     - 2.40625
+   * - f at band 3 (GHz)
+     - 2.37119
+     - 2.30969
+     - 2.31856
+     - 2.45203
+   * - clock edge to settled (ns)
+     - 39.86
+     - 75.55
+     - 33.26
+     - 19.27
+   * - EN to ready (ns)
+     - 188.73
+     - 188.73
+     - 188.73
+     - 188.73
 
 7. Real-number model
 --------------------
@@ -258,7 +493,7 @@ below says where each model figure comes from.
      - the two end supplies at the setting
      - the slope over five supplies (row ``model_static``)
    * - Kd and fc
-     - 10 mV sines on VDD at 8 and 32 MHz
+     - 10 mV sines on VDD at 12 and 32 MHz
      - the first sideband of a 20 mVpp, 16 MHz square (row ``model_ripple``)
    * - Q lead, t90, swing
      - the nominal static run at the setting
@@ -268,32 +503,184 @@ below says where each model figure comes from.
        ``.ci/run`` of 63a03b8), not a run of the same check
      - known-answer test of the walk's level
 
-MODELRESULTS
+The model bench's fit and checks at each corner read as below (clean-clone ``.ci/run`` of 5148cc7). Ks, Kd and fc are the model's terms; the rows compare the model with transistor runs that the fit did not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 2.44 GHz setting, static run (GHz)
+     - 2.43993
+     - 2.44035
+     - 2.43996
+     - 2.43928
+   * - frequency error at unfitted points (%)
+     - 0.193
+     - 0.173
+     - 0.198
+     - 0.177
+   * - Ks, end supplies (MHz/V)
+     - 4.646
+     - 7.024
+     - 7.862
+     - 4.069
+   * - slope over five supplies, transistors (MHz/V)
+     - 4.640
+     - 6.980
+     - 7.849
+     - 4.069
+   * - Kd (MHz/V)
+     - 153.366
+     - 501.942
+     - 122.696
+     - 348.335
+   * - fc (MHz)
+     - 129.57
+     - 336.90
+     - 63.10
+     - 431.52
+   * - 16 MHz sideband, transistors (dBc)
+     - -40.05
+     - -37.37
+     - -37.48
+     - -44.51
+   * - 16 MHz sideband, model (dBc)
+     - -42.06
+     - -40.03
+     - -37.66
+     - -45.35
+   * - Q lead (degrees)
+     - 91.093
+     - 89.881
+     - 89.875
+     - 88.759
+   * - t90 (ns)
+     - 10.81
+     - 13.07
+     - 15.30
+     - 8.90
+
+The frequency and the static pushing come from the model within the rows'
+limits at every corner. The model's 16 MHz sideband is optimistic by up to
+2.65 dB, because the transistors' ripple response is not first order
+(section 11), so a loop simulation that needs the ripple spur should take the
+transistors' figure of this table.
 
 8. Tuning
 ---------
 
-TUNING
+.. image:: tuning.png
+
+The figure shows every band's frequency at VTUNE 0.2, 0.4 and 1.6 V at each corner
+(``tune``, clean-clone ``.ci/run`` of 5148cc7, extracted core); the grey band is 2.36 to 2.52 GHz. f falls as
+VTUNE or the band code rises. Each band steps by about 2.1 % and every pair of
+neighbouring bands overlaps inside the range at every corner. The 2.44 GHz
+setting is band 2 at 0.80 V at tt, band 1 at ss_hot and ss_cold and band 4 at
+ff_cold.
 
 9. Phase noise
 --------------
 
-PHASENOISE
+.. image:: phase_noise.png
+
+The left plot draws the estimate at each corner through its two offsets with its
+1/f^2 and 1/f^3 parts; the right plot splits the ISF part at 1 MHz at tt by block
+(``pn``, clean-clone ``.ci/run`` of 5148cc7, extracted core). The switching pairs hold most of it, chiefly their
+flicker noise entering through the source nodes' mean ISF, so the 1/f^3 corner
+lies above 1 MHz.
+
+The estimate and Leeson's formula, from the loaded Q of the I tank with the tail off, the tank amplitude and the noise factor that the bench measures, compare as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - whole estimate at 1 MHz (dBc/Hz)
+     - -114.91
+     - -115.03
+     - -114.19
+     - -113.08
+   * - ISF part at 1 MHz (dBc/Hz)
+     - -115.17
+     - -116.09
+     - -114.37
+     - -113.14
+   * - direct-FM part at 1 MHz (dBc/Hz)
+     - -127.33
+     - -121.68
+     - -128.19
+     - -131.80
+   * - whole estimate at 100 kHz (dBc/Hz)
+     - -86.36
+     - -87.84
+     - -85.08
+     - -83.44
+   * - 1/f^3 corner (kHz)
+     - 1537
+     - 1179
+     - 2876
+     - 2886
+   * - Leeson at 1 MHz (dBc/Hz)
+     - -121.47
+     - -120.49
+     - -122.53
+     - -122.18
+   * - Leeson at 100 kHz (dBc/Hz)
+     - -101.47
+     - -100.49
+     - -102.53
+     - -102.18
+
+Leeson's formula has no flicker term, so it reads the white floor: the estimate
+lies above it by the up-converted low-frequency noise, most at 100 kHz.
 
 10. Start-up and quadrature
 ---------------------------
 
-STARTUP
+.. image:: startup.png
+
+The figure shows the differential LO of I and Q at the mixer input after EN at tt,
+band 4 and VTUNE 0.9 V, and the last two nanoseconds of the run, with Q leading
+(``startup``, clean-clone ``.ci/run`` of 5148cc7, extracted core). The amplitude reaches 90 % within
+16.7 ns at every corner.
 
 11. Supply pushing
 ------------------
 
-PUSHING
+.. image:: pushing.png
+
+The left plot shows the frequency at the 2.44 GHz setting over the supply range at
+each corner (``push``, five supplies, clean-clone ``.ci/run`` of 5148cc7). The right plot shows the size of
+df/dVDD against the ripple's frequency at tt: the transistors' sine and square
+points and the model's first-order fit (``model``). Static pushing stays under
+8.7 MHz/V, but a ripple reaches the varactor gates through the
+coupling MIMs and the gate bias network, so at 16 MHz the pushing reads
+25.0 MHz/V at tt and up to 34.0 at the slow corners. At 8 MHz
+the transistors lead the ripple by more than 90 degrees, which no first-order
+high-pass gives.
 
 12. Layout
 ----------
 
-LAYOUT
+.. image:: layout.png
+
+The core is drawn by one Magic script (``layout/nesqo_core.tcl``) from the kit's
+device generators. Each source node has its own deep n-well holding its switching
+device and follower, in a cross of S1 S3 over S4 S2, with the tail split in two
+halves under the cross and dummies at both ends. The Q bank and the right half of
+the cross are drawn as mirror images of the I bank and the left half. Every MIM has
+its top plate on the tank. The extraction keeps each net's capacitance as Magic's
+``.ext`` files hold it, and the build fails on a per-net difference over 1 %.
 
 13. Changes from the 0.25 um original
 -------------------------------------

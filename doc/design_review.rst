@@ -328,10 +328,11 @@ column now runs with the extracted core.
        leg RW to VDD in ``nesqo_tail`` and in the layout script together
        (``tests/faults/well_leg_to_vdd.patch``). ``signoff run`` of
        ``signoff/nesqo_core.toml`` on a patched copy passed LVS, and the model
-       bench on that copy read the static pushing that the model carries at
-       30.65 MHz/V at ss_cold against 7.90 clean (row ``model_ks``, limit 20),
-       while ``model_freq`` (0.27 %) and ``model_static`` (0.001 MHz/V),
-       fitted to the faulted transistors, stayed met. The varactor gates
+       bench read the static pushing that the model carries at 30.58 MHz/V at
+       ss_cold against 7.86 clean (row ``model_ks``, limit 20, faults check of
+       the clean-clone ``.ci/run`` of 5148cc7), while ``model_freq`` (0.28 %)
+       and ``model_static`` (0.002 MHz/V), fitted to the faulted transistors,
+       stayed met. The varactor gates
        returned to VDD were tried first: the varactors then never invert
        between 0.2 and 1.6 V, band 3 spans 2 MHz, the search finds no 2.44 GHz
        setting and the bench fails without a figure, which is no catch
@@ -343,11 +344,12 @@ column now runs with the extracted core.
        high-pass fitted to 12 and 32 MHz sine ripples at the 2.44 GHz setting.
      - Rows ``model_static`` (model against the transistors' slope over five
        supplies) and ``model_ripple`` (model's 16 MHz sideband against the
-       transistors' on the square) of the model bench. At tt Ks is 4.62 MHz/V
-       and the transistors' 16 MHz square reads 23.6 MHz/V, 5.1 times the
-       static figure. ``model_static`` is met (0.00 MHz/V); ``model_ripple``
-       reads -1.8 dB against 1 dB and is open, because the transistors'
-       response is not first order (failure 52).
+       transistors' on the square) of the model bench. At tt Ks is 4.65 MHz/V
+       and the transistors' 16 MHz square reads 25.0 MHz/V, 5.4 times the
+       static figure (clean-clone ``.ci/run`` of 5148cc7). ``model_static`` is
+       met at every corner (at most 0.045 MHz/V); ``model_ripple`` reads -2.65
+       dB at ss_hot and -2.02 at tt against 1 dB and is open, because the
+       transistors' response is not first order (failure 52).
    * - RP4
      - No tank net mirrors its partner in the cross.
      - false imbalance
