@@ -386,8 +386,8 @@ The mismatch rows ran 20 fixed-seed samples at tt on the extracted core. The
 quadrature error stayed at or under 2.07 degrees (limit 2.5), Q led I by
 no less than 87.93 degrees 100 ns after EN, and start-up took at most
 12.20 ns. In the same run ``signoff/nesqo_core.toml`` passed DRC, LVS,
-the extraction and its per-net check and its planted layout fault, and left its row
-``tank_balance`` open. The logic rows read 0.0 failures, 0.0 violations,
+the extraction and its per-net check, ``core_power`` (13.78 mW at tt, extracted) and
+its planted layout fault, and left its row ``tank_balance`` open (2.97 fF against 2). The logic rows read 0 failures, 0 violations,
 4.114 ns of setup slack and 0.103 ns of hold slack.
 
 6. Control logic
@@ -410,9 +410,9 @@ The control logic's bench, reset test and flow read as below (clean-clone ``.ci/
    * - Check
      - Result
    * - self-checking bench around the model and reset test
-     - 0.0 failed checks
+     - 0 failed checks
    * - routed with the stock flow on sky130hd
-     - 0.0 DRC, antenna, slew and capacitance violations
+     - 0 DRC, antenna, slew and capacitance violations
    * - worst setup slack, slow and fast Liberty, 5 % derate
      - 4.114 ns (the 5 ns bound on the EN pass-through)
    * - worst hold slack, slow and fast Liberty, 5 % derate
