@@ -71,107 +71,58 @@ The IP has the pins below.
 
 ## 4. Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 63a03b8, pinned
-to two cores of this machine (`taskset -c 0,1`) with an empty HOME: `signoff run
-signoff/nesqo.toml` with the core simulated from its extraction
-(`build/layout/nesqo_core_merged.spice`, Magic's netlist with fingers merged and every
-net's capacitance as the `.ext` files hold it) and the buffers from their schematic, at
-the four corners of the limits file. Phase noise is an estimate: the ISF part from
-charge injected into transients that start from one stored steady state, with `.noise`
-densities at the DC operating point, plus direct FM through the lines that set a tank
-capacitance. Rows marked open are on the pending list. The 2.44 GHz search took one run at
-every corner, because it starts from the setting that the same design gave before; its
-tests, on synthetic C-V curves, find the setting within five runs from a start 10 MHz
-off.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds every figure at the four
+corners with its source (extracted, schematic or model), the tuning curves, the
+phase-noise estimate with its block shares and Leeson's comparison, start-up and the
+I/Q waveforms, pushing against VDD and against the ripple, the model's fit, the control
+logic's results, the layout and the changes from the 0.25 um original. The table below
+sums up the one `.ci/run` on a clean clone of 5148cc7 that the datasheet quotes, with
+the core simulated from its extraction. Rows marked open are on the pending list.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|--------|-------|----|--------|---------|---------|--------|
-| LO swing lo_vpp (V) | at least 0.6 | 1.231 | 1.225 | 1.309 | 1.127 | met |
-| Supply power, extracted core (mW) | at most 20, tt | 18.10 | | | | met |
-| Supply power, schematic core with wire loads (mW, own row) | at most 20, tt | 18.30 | | | | met |
-| Lowest frequency (GHz) | at most 2.36 | 2.171 | 2.120 | 2.075 | 2.255 | met |
-| Highest frequency (GHz) | at least 2.52 | 2.648 | 2.588 | 2.599 | 2.712 | met |
-| Margin under 2.36 GHz (%) | aim 1.5 | 8.71 | 11.31 | 13.71 | 4.66 | met |
-| Margin over 2.52 GHz (%) | aim 1.5 | 5.08 | 2.71 | 3.15 | 7.63 | met |
-| Smallest band overlap (MHz) | at least 0 | 68.2 | 84.5 | 74.2 | 47.9 | met |
-| Smallest Kvco (MHz/V, own row) | at least 5 | 24.92 | 44.01 | 5.53 | 13.16 | met |
-| Start-up, band 4, EN to 90 % (ns) | at most 100 | 11.6 | 15.8 | 16.7 | 9.1 | met |
-| Start-up, band 7 at 1.6 V and band 0 at 0.2 V (ns, own row) | at most 100 | 13.0 | 20.7 | 18.9 | 9.6 | met |
-| Q lead at 100 ns, band 4 (degrees) | 87.5 to 92.5 | 89.51 | 90.54 | 90.56 | 88.82 | met |
-| Q lead at 100 ns, edge settings (degrees, own row) | 87.5 to 92.5 | 91.46 | 91.25 | 92.24 | 88.91 | met |
-| Phase error with Q inductors 0.1 % larger (degrees, own row) | at most 2.5 | 1.69 | 0.49 | 0.59 | 2.17 | met |
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -114.7 | -114.9 | -113.5 | -113.0 | met |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -86.2 | -87.9 | -84.4 | -83.4 | missed at ss_cold and ff_cold |
-| Supply pushing (MHz/V) | at most 20 | 4.92 | 8.67 | 8.49 | 4.17 | met |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 24.5 | 33.9 | 34.7 | 15.2 | open |
-| First ripple sideband (dBc, transistors) | | -40.2 | -37.4 | -37.2 | -44.4 | |
-| Largest terminal-pair voltage (V) | at most 1.95 | 1.935 | 1.937 | 1.938 | 1.934 | met |
+| Figure | Limit | Over the four corners | Status |
+|--------|-------|-----------------------|--------|
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -115.0 to -113.1 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -87.8 to -83.4 | stretch, missed at some corners |
+| Tuning, lowest and highest frequency (GHz) | 2.36 to 2.52 covered | 2.256 and 2.591 at the worst corners | met |
+| Quadrature error over 20 samples (degrees) | at most 2.5 | 2.07 | met |
+| Start-up, EN to 90 % (ns) | at most 100 | 9.1 to 16.7 | met |
+| Q lead 100 ns after EN (degrees) | 87.5 to 92.5 | 88.82 to 90.54 | met |
+| Static supply pushing (MHz/V) | at most 20 | 4.19 to 8.73 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 15.0 to 34.0 | open |
+| Supply power at tt (mW), extracted and schematic | at most 20 | 18.10 and 18.30 | met |
+| Largest terminal-pair voltage (V) | at most 1.95 | 1.934 to 1.938 | met |
+| Model frequency error (%) | at most 1 | 0.173 to 0.198 | met |
+| Logic bench failures, flow violations | 0 and 0 | 0 and 0 | met |
+| Flow setup and hold slack (ns) | at least 0 | 4.114 and 0.103 | met |
 
-The mismatch rows ran 20 fixed-seed samples at tt: the quadrature error stayed at or
-under 2.06 degrees (limit 2.5), Q led I by no less than 87.94 degrees at 100 ns, and
-start-up took at most 12.21 ns. In the same run `signoff/nesqo_core.toml` passed DRC,
-LVS, the extraction and its per-net check, `core_power` (13.78 mW at tt, extracted) and
-its planted layout fault, and ended SIGNOFF OPEN on its row `tank_balance` (2.98 fF
-against 2, failures 43 and 46). The 16 MHz pushing still misses at tt, ss_hot and
-ss_cold (failure 38). The real-number model, the control logic and its flow are not
-built yet, so their rows are open.
-
-The faithful extraction (failure 46) puts about 250 fF on each source node where the
-earlier merge kept 80, and the estimate now carries the direct-FM terms (failures 47 and
-48). Against the clean-clone run of 3fb3db9, which had neither and simulated the
-inductor's Q at about 12 in the cold (RX7), the 1 MHz figure moved from -115.0 to
--114.7 dBc/Hz at tt and from -114.4 to -113.0 at ff_cold. The table below splits the
-estimate at 1 MHz. The switching pairs hold 65 to 67 % of the ISF part at every corner,
-most of it their flicker noise entering through the source nodes' mean ISF, so the
-1/f^3 corner lies near 1.2 to 3.4 MHz rather than under the 300 kHz aimed at
-(`pn-flicker-corner` on the pending list).
-
-| Part at 1 MHz | tt | ss_hot | ss_cold | ff_cold |
-|---------------|----|--------|---------|---------|
-| Whole estimate (dBc/Hz) | -114.7 | -114.9 | -113.5 | -113.0 |
-| ISF part (dBc/Hz) | -115.0 | -116.1 | -113.7 | -113.1 |
-| Direct-FM part (dBc/Hz) | -126.9 | -121.1 | -127.8 | -131.7 |
-| Low-frequency share of the ISF part (%) | 58.4 | 40.1 | 76.3 | 75.9 |
-| 1/f^3 corner (kHz) | 1535 | 1212 | 3352 | 2949 |
-| Inductor Q at 2.44 GHz | 10.00 | 10.00 | 10.00 | 10.00 |
-
-Leeson's formula, from the loaded Q of the I tank with the tail off, the tank amplitude
-and the noise factor that `pn` measures, gives the figures below. It has no flicker
-term, so it reads the white floor: the estimate lies 5.6 to 9.2 dB above it at 1 MHz and
-13 to 19 dB above it at 100 kHz, the up-converted low-frequency noise.
-
-| Leeson | tt | ss_hot | ss_cold | ff_cold |
-|--------|----|--------|---------|---------|
-| Loaded Q | 8.10 | 7.54 | 8.52 | 8.43 |
-| Amplitude across each tank (mV peak) | 981 | 959 | 1041 | 989 |
-| Noise factor | 7.28 | 6.72 | 7.99 | 7.74 |
-| L at 1 MHz, Leeson (dBc/Hz) | -121.5 | -120.5 | -122.5 | -122.2 |
-| L at 1 MHz, estimate (dBc/Hz) | -114.7 | -114.9 | -113.5 | -113.0 |
-| L at 100 kHz, Leeson (dBc/Hz) | -101.5 | -100.5 | -102.5 | -102.2 |
-| L at 100 kHz, estimate (dBc/Hz) | -86.2 | -87.9 | -84.4 | -83.4 |
-
-That run took 65.5 minutes of wall time and 127.6 CPU-minutes (user and system) and
-exited 0, with both configurations SIGNOFF OPEN, including pytest (216 tests), the drawn
-core's DRC, LVS, extraction, its two benches and both planted faults. The longest
-command at one corner took 7.7 minutes (push at tt, tune at ss_cold). A clean clone of
-the same commit on all eight cores took 16.1 minutes and 100.4 CPU-minutes, with the
-same figures. The same work costs more CPU time on two cores, where signoff's parallel
-benches and `pn`'s three ngspice runs share them: `pn` spent 2.9 to 3.0 CPU-minutes a
-corner on eight cores and 4.3 to 4.8 on two. The bench times below are from the
-two-core run, each bench's runs summed over the four corners from the first and last
-file times of each run folder, except `pn`, whose ngspice CPU time it prints itself.
+That run, pinned to two cores of this machine (`taskset -c 0,1`) with an empty HOME,
+took 56.2 minutes of wall time and 104.0 CPU-minutes (user and system) and exited 0,
+with both configurations SIGNOFF OPEN, including pytest, the drawn core's DRC, LVS,
+extraction and its two benches, and the four planted faults. A clean clone of the same
+commit pinned to the other six cores took 28.8 minutes and 111.0 CPU-minutes, with the
+same figures. The bench times below are from the two-core run, each bench's span of file
+times summed over its corners.
 
 | Bench | Runs at each corner | Time, four corners | Longest corner |
 |-------|---------------------|--------------------|----------------|
-| osc | one 80 ns transient | 2.2 min | 0.6 min |
-| tune | 24 transients of 40 to 45 ns (90 ns where a point has not settled) | 27.7 min | 7.7 min |
-| startup | one 125 ns transient, and 20 samples at tt | 21.8 min | 1.1 min |
-| startup_edge | two 125 ns transients | 6.7 min | 1.7 min |
-| skew | one 80 ns transient | 2.8 min | 0.7 min |
-| push | search from the corner's setting (one run), five 123 ns transients, one 185 ns ripple run | 29.2 min | 7.7 min |
-| pn | search, settle and stored state, injection runs, noise and AC runs, four line-step runs | 18.4 min (CPU) | 4.8 min (CPU) |
-| stress | one 195 ns sequence at each of the corner's supply and vdd_max | 10.7 min | 3.3 min |
-| power_sch | one 80 ns transient of the schematic core, at tt only | 0.5 min | 0.5 min |
+| osc | one 80 ns transient | 1.4 min | 0.4 min |
+| tune | 24 transients of 40 to 45 ns | 18.3 min | 5.0 min |
+| startup | one 125 ns transient, and 20 samples at tt | 13.9 min | 0.6 min |
+| startup_edge | two 125 ns transients | 3.8 min | 1.0 min |
+| skew | one 80 ns transient | 1.2 min | 0.3 min |
+| push | search, five 123 ns transients | 11.7 min | 3.0 min |
+| pn | search, settle and stored state, injection, noise, AC and line-step runs | 8.4 min | 2.3 min |
+| stress | one 195 ns sequence at each of two supplies | 5.8 min | 1.8 min |
+| power_sch | one 80 ns transient, tt only | 0.2 min | 0.2 min |
+| model | search, 12 tuning points, five 65 ns statics, three ripple runs, Icarus | 22.5 min | 7.1 min |
+| cosim | one 190.5 ns transient with the logic through d_cosim | 3.4 min | 0.9 min |
+| logic | two Icarus testbenches, tt only | 0.1 min | 0.1 min |
+| flow | the stock OpenROAD flow, tt only | 0.8 min | 0.8 min |
+
+The times are the span of file times in each run folder, summed over the corners, so
+a command's work before it writes its first file (push's and pn's searches) is left
+out, and they do not count the four planted faults, whose checks took 451 s and 38 s of
+the wall time.
 
 ## 5. Drawn core
 
@@ -264,7 +215,9 @@ measures.
 `push` runs at a 4 ps maximum step and measures static pushing over 200 cycles. At
 half that step (`benches/push.py --max-step 2e-12`, extracted core, b2cd0f8) the static
 pushing moved from 5.861 to 5.825 MHz/V at tt and from 9.602 to 9.548 at ss_cold, and
-the 16 MHz pushing from 30.71 to 29.85 MHz/V at tt and from 38.91 to 39.78 at ss_cold.
+the 16 MHz pushing, then measured in `push` over two ripple periods, from 30.71 to 29.85
+MHz/V at tt and from 38.91 to 39.78 at ss_cold. The model bench now measures it over one
+period at the same step.
 
 The model bench (`benches/model.py`) searches the 2.44 GHz setting at its corner,
 simulates the extracted core (a tuning table, band-bit steps, five supplies, sine ripples
