@@ -13,13 +13,22 @@ corner = sim.Corner.from_env()
 # one run was tried and dropped: after a VTUNE step the coupling midpoint
 # re-biases through 20 kOhm and the amplitude creeps for 30 ns or more.
 points = [(band, vtune) for band in range(sim.BANDS) for vtune in LEVELS]
-frequencies = sim.oscillator_frequencies(corner, corner.folder / "points", points)
+results = sim.oscillator_frequencies(corner, corner.folder / "points", points, quadrature=True)
 sweeps = {band: [] for band in range(sim.BANDS)}
-for (band, vtune), frequency in zip(points, frequencies):
+for (band, vtune), (frequency, _) in zip(points, results):
     sweeps[band].append((vtune, frequency))
 
 for band, values in sweeps.items():
     print(f"band {band}: " + " ".join(f"{v:.1f}V {f / 1e9:.4f}" for v, f in values))
+
+# nominal Q lead of every point inside the range, so that the worst setting shows
+inside = [(lead, band, vtune) for (band, vtune), (frequency, lead) in zip(points, results)
+          if RANGE_LOW <= frequency <= RANGE_HIGH]
+for lead, band, vtune in sorted(inside, key=lambda item: item[1:]):
+    print(f"in range: band {band}, VTUNE {vtune:.1f} V, Q leads by {lead:.2f} deg")
+if inside:
+    lead, band, vtune = max(inside, key=lambda item: abs(item[0] - 90.0))
+    print(f"in range, farthest from 90 deg: band {band}, VTUNE {vtune:.1f} V, {lead:.2f} deg")
 
 ranges = figures.band_ranges(sweeps)
 f_low = min(low for low, _ in ranges.values())

@@ -732,3 +732,25 @@ um) 46.1 ns and 37.2 MHz/V, and 60 kOhm (66 um) 75.6 ns and 34.0 MHz/V
 ``.ci/run`` of 6eb46f9 for 30 kOhm). The bias resistors are now 66 um, which
 meets the row with a quarter to spare for 0.45 dB more of the ripple spur,
 itself still open.
+
+58. Band codes with B1 set led by two degrees more
+--------------------------------------------------
+
+At ss_cold, band 2 at VTUNE 0.2 V read Q leading by 92.58 degrees and band 3 by
+92.56, where band 4 read 90.59 and band 1 89.86 (``tune`` at ss_cold), and the
+20 fixed-seed samples of band 2 at 0.2 V read 91.26 to 93.36 degrees, nine of
+them outside 87.5 to 92.5 (rows ``iq_phase_band2`` and ``sequence_band2``,
+``signoff sim`` of ``startup`` at ss_cold on 1693913). The mismatch samples had
+run at tt and band 4 alone, and the nominal quadrature runs at band 4 and the
+two edge settings, so no run had put a B1 code inside the range at a slow
+corner.
+
+The switch-node nets of the band units join their MIM and switch columns on
+metal5 rows, which were placed after the tank rows. The I tank rows at 59.9 and
+67.9 um pushed the rows of unit 3 (B1) to 1.7 um beside them, and the Q tank
+rows at 95.9 and 103.9 um put the row of unit 4 (B2) between them. Each added
+about 5 fF from a tank node to a switch node (I_XP3 and I_XN3 on the I tank,
+Q_XN4 on both Q tank nodes), against 10.6 fF for every other unit. A switch
+node is quiet while its bit is closed and follows the tank through its MIM
+while it is open, so that load follows the band code, and the trims, chosen at
+band 4 where Q_XN4 loads Q, left the B1 codes about 2 degrees high.

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ("spice/ind_q10.spice", "spice/mixer_lo.spice", "spice/nesqo.spice")
 PINS = "benches/pins.spice"
 OUTPUT_PINS = ("ip", "in")
+QUADRATURE_PINS = ("qp", "qn")
 
 BANDS = 8
 EN_EDGE = 1e-9
@@ -352,18 +353,22 @@ def frequency_stops(corner_name):
     return STOPS if first is None else (first,) + STOPS
 
 
-def oscillator_frequencies(corner, folder, points, stops=None, window=5e-9, circuit=None):
+def oscillator_frequencies(corner, folder, points, stops=None, window=5e-9, circuit=None, quadrature=False):
     """Frequency in Hz at each (band, vtune), from a transient of the whole circuit.
 
     EN rises at 1 ns, and f is taken from v(ip) - v(in) over `window` right
     after the settle test. A run that has not settled is run again to the
     next of `stops` (by default those of the corner), and fails after the last.
+    With quadrature set, each result is (frequency, Q lead in degrees), the
+    lead read over the last `window` of the run.
     """
     folder = Path(folder)
     stops = frequency_stops(corner.name) if stops is None else tuple(stops)
     if not stops or any(later <= earlier for earlier, later in zip(stops, stops[1:])):
         raise ValueError(f"stops must increase, got {stops!r}")
+    pins = OUTPUT_PINS + (QUADRATURE_PINS if quadrature else ())
     result = {}
+    leads = {}
     waiting = list(points)
     for stop in stops:
         jobs = []
@@ -373,9 +378,9 @@ def oscillator_frequencies(corner, folder, points, stops=None, window=5e-9, circ
             path = write_deck(
                 folder / f"{name}.sp", f"nesqo frequency at band {band}, VTUNE {vtune:.4f} V",
                 corner.includes(circuit), params, ["vvt vt_drv 0 {vtune}"],
-                [f"save v({OUTPUT_PINS[0]}) v({OUTPUT_PINS[1]})",
+                ["save " + " ".join(f"v({pin})" for pin in pins),
                  f"tran 2p {number(stop)} 0 4p"]
-                + wrdata(f"{name}.txt", [f"v({pin})" for pin in OUTPUT_PINS]))
+                + wrdata(f"{name}.txt", [f"v({pin})" for pin in pins]))
             jobs.append(Job([path], (f"{name}.txt",)))
         run_all(jobs)
 
@@ -391,11 +396,18 @@ def oscillator_frequencies(corner, folder, points, stops=None, window=5e-9, circ
                 unsettled.append((band, vtune))
                 continue
             result[(band, vtune)] = measure.frequency(data["time"], lo, first, last)
-            print(f"band {band}, VTUNE {vtune:.4f} V: settled {(settled - EN_EDGE) * 1e9:.1f} ns after EN, "
-                  f"{result[(band, vtune)] / 1e9:.5f} GHz")
+            text = (f"band {band}, VTUNE {vtune:.4f} V: settled {(settled - EN_EDGE) * 1e9:.1f} ns after EN, "
+                    f"{result[(band, vtune)] / 1e9:.5f} GHz")
+            if quadrature:
+                lq = data[f"v({QUADRATURE_PINS[0]})"] - data[f"v({QUADRATURE_PINS[1]})"]
+                leads[(band, vtune)] = measure.q_lead_deg(data["time"], lo, lq, stop - window, stop)
+                text += f", Q leads by {leads[(band, vtune)]:.2f} deg"
+            print(text)
         waiting = unsettled
         if not waiting:
             break
+    if quadrature:
+        return [(result[point], leads[point]) for point in points]
     return [result[point] for point in points]
 
 
