@@ -679,7 +679,8 @@ device generators. Each source node has its own deep n-well holding its switchin
 device and follower, in a cross of S1 S3 over S4 S2, with the tail split in two
 halves under the cross and dummies at both ends. The Q bank and the right half of
 the cross are drawn as mirror images of the I bank and the left half. Every MIM has
-its top plate on the tank. The extraction keeps each net's capacitance as Magic's
+its top plate on the tank. The tank rows run above the band switch nodes' rows, and
+82 um of metal5 past each I tank row balances the two cores. The extraction keeps each net's capacitance as Magic's
 ``.ext`` files hold it, and the build fails on a per-net difference over 1 %.
 
 13. Changes from the 0.25 um original

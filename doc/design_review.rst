@@ -355,13 +355,11 @@ column now runs with the extracted core.
      - false imbalance
      - Judge each core's differential tank capacitance.
      - Bench ``tank`` of ``signoff/nesqo_core.toml`` (``nesqo/tank.py``, with
-       a known-answer test) and row ``tank_balance``: 2.98 fF apart against 2
-       on the faithful extraction (pending). The bench counts every other net
-       as ground, and without trims the core reads 5.19 fF with Q leading by
-       82.5 degrees at tt, so the core is balanced on the simulated phase: a
-       2 x 2 um MIM from each I tank node to VDD and 83 um of metal5 trim on
-       each Q row (failures 43 and 46). ``osc``, ``startup``,
-       ``startup_edge`` and ``skew`` hold the phase at every corner.
+       a known-answer test) and row ``tank_balance``, met at 1.36 fF on the
+       faithful extraction. The bench counts every other net as ground, so the
+       trim, 82 um of metal5 on each I tank row, is chosen on the simulated
+       phase (failure 58). ``startup``, ``startup_edge``, ``skew`` and
+       ``tune`` hold the phase at every corner.
    * - RP5
      - Schematic power leaves CI once the core is simulated from its layout.
      - a bound unchecked
@@ -395,8 +393,8 @@ RX4 to RX6 close the corners on the extracted core and are open
        coupling to the source nodes to VSS.
      - every extracted figure optimistic
      - The merge reads the ``.ext`` files whole, with each isolated well on
-       its own net (failure 46). The I and Q trims were chosen again on the
-       faithful netlist: 83 um of metal5 on each Q row.
+       its own net (failure 46). The trim is chosen on the faithful netlist
+       (failure 58).
      - ``make layout`` fails when any net differs from the total of
        ``layout/ext_totals.py``, a separate reader of the ``.ext`` files, by
        more than 1 %, and ``tests/test_extraction.py`` holds a drawn test cell
@@ -482,3 +480,25 @@ RX4 to RX6 close the corners on the extracted core and are open
      - Q of 10 at 2.44 GHz at every corner, with no temperature coefficient
        (RX7).
      - ``pn`` prints the inductor's Q at each corner.
+
+8. Faults found after the drawn core
+------------------------------------
+
+The faults below were found by runs after the core was drawn. Each row gives the
+failing case, its severity, the fix and the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - RU1
+     - B1 codes led 2 degrees more at ss_cold, band 2 samples up to 93.36.
+     - misses iq_phase
+     - Tank rows above the switch-node rows, 82 um I-row trim (failure 58).
+     - Rows ``iq_phase_band2`` and ``sequence_band2``; ``tune`` prints every
+       in-range lead.

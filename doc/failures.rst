@@ -754,3 +754,22 @@ Q_XN4 on both Q tank nodes), against 10.6 fF for every other unit. A switch
 node is quiet while its bit is closed and follows the tank through its MIM
 while it is open, so that load follows the band code, and the trims, chosen at
 band 4 where Q_XN4 loads Q, left the B1 codes about 2 degrees high.
+
+The tank rows now lie above every switch-node row, at least 16 um over the
+highest switch-node strap, so each switch-node row stays level with its unit in
+both banks and the couplings from a tank node to the switch nodes of any bit
+differ between the banks by at most 0.45 fF. Keeping the switch-node rows 16 um
+off the tank rows where they were was tried first: the rows moved off their
+units and over other units' MIMs, and 3 to 4 fF differences per bit remained
+(extraction only). Above the band units the tank rows cross the coupling MIMs,
+which adds about 23 fF between each core's tank nodes and lowers every
+frequency by about 0.9 %. With no trim Q led by 86.7 degrees at tt, band 4,
+and the 2 x 2 um MIM on each I tank node now gave 98.0, so the MIM is gone and
+each I tank row runs metal5 past its outer track: 40, 56, 70, 78, 82 and 86 um
+read 87.76, 88.33, 89.30, 89.82, 90.07 and 90.36 degrees at tt, band 4. At 82
+um the startup deck, run with every band code at VTUNE 0.2 and 1.6 V at the
+four corners on copies of the layout script, read Q leading by 89.69 to 90.32
+degrees. ``signoff sim`` of ``startup`` at ss_cold then read the band 2
+samples at 89.16 to 91.22 degrees and the band 4 samples at 88.89 to 91.54,
+and the ``tank`` bench's balance reads 1.36 fF, which meets row
+``tank_balance`` for the first time.

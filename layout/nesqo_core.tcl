@@ -22,8 +22,7 @@ set band_units  {0 1 1 2 2 2 2}  ;# band bit of each switched unit, binary weigh
 set band_unit   9.77   ;# one LSB about 0.118 pF closed minus open
 set band_sw_w   130    ;# open-switch nodes light, band 7 still swings at ss_hot
 set band_sw_nf  18
-set trim_mim    {2.0 2.0}  ;# the smallest MIM; I tank nodes to VDD, since the Q rows load Q more (failure 43)
-set q_trim      83.0   ;# um of metal5 past each Q tank row's outer track, the fine trim (failure 43)
+set i_trim      82.0   ;# um of metal5 past each I tank row's outer track, as the Q rows load Q more (failure 58)
 set tail_w      300    ;# 1.875 mA per branch from the 1:18.75 mirror
 set tail_nf     75
 set casc_w      152    ;# Rout over 20k at ss_cold
@@ -431,7 +430,7 @@ proc varactors {name side} {
 
 # coupling and band MIMs of one bank, top plates on the tank
 proc bank_caps {name side tp tn} {
-    global band_unit trim_mim
+    global band_unit
     # tracks in order of phase, so that only one pair of neighbours swings
     # in opposition
     set nets [list $tp]
@@ -449,11 +448,6 @@ proc bank_caps {name side tp tn} {
             mim $name xct${half}${i}_$side 24 24 $tank ${side}_M$half
             mim $name xcg${half}${i}_$side 24 24 ${side}_M$half ${side}_G$half
         }
-    }
-    # the I bank alone holds the trim MIMs, top plates on the tank
-    if {$side eq "I"} {
-        mim $name xctrimP_$side {*}$trim_mim $tp VDD
-        mim $name xctrimN_$side {*}$trim_mim $tn VDD
     }
 }
 
@@ -705,8 +699,9 @@ proc reach_cost {spans y} {
 # a metal5 row at height y for net, tracks at xs, is clear of every row
 # placed and of every other net's metal4 beside a track's via stack
 proc clear {net y x0 x1} {
-    global placed tanks col shared m5_pitch tank_pitch source_gap
+    global placed tanks col shared m5_pitch tank_pitch source_gap band_top
     set sources {S1 S2 S3 S4}
+    if {$net in $tanks && $y < $band_top} {return 0}
     foreach p $placed {
         lassign $p other py px0 px1
         set pitch $m5_pitch
@@ -732,6 +727,19 @@ proc clear {net y x0 x1} {
     return 1
 }
 
+# The tank rows lie above every band switch node's row. A switch node is
+# quiet while its bit is closed and swings while it is open, so a tank row
+# beside it loads that tank by an amount that follows the band code, which
+# no fixed trim can hold (failure 58).
+set band_top 0.0
+foreach name {mi mq} {
+    foreach net $col($name,nets) {
+        if {[string match {?_X[PN]?} $net]} {
+            set band_top [expr {max($band_top, [tcl::mathfunc::max {*}$col($name,span,$net)] + $source_gap)}]
+        }
+    }
+}
+
 set placed {}
 foreach net [concat $tanks $low] {
     set spans {}
@@ -749,7 +757,7 @@ foreach net [concat $tanks $low] {
     }
     set rx0 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}]
     set rx1 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}]
-    if {$net in {QPT QNT}} {set rx1 [expr {$rx1 + $q_trim}]}
+    if {$net in {IPT INT}} {set rx1 [expr {$rx1 + $i_trim}]}
     set y0 [lindex $best 0]
     if {$net in $tanks && [info exists stack]} {
         # each tank row stacks above the one before it, the far core's

@@ -26,12 +26,6 @@ xband_i IPT INT B0 B1 B2 VBS VDD VSS nesqo_band
 xband_q QPT QNT B0 B1 B2 VBS VDD VSS nesqo_band
 
 * No fixed tank capacitance: the drawn core's wiring takes its place
-* (failure 39).
-
-* trim: the drawn Q rows lie higher than the I rows and load the Q tank
-* more, so each I tank node has the kit's smallest MIM to VDD (failure 43).
-* A tank node stays within its swing of VDD, so the MIM sees no more.
-xctrim_ip IPT VDD sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-xctrim_in INT VDD sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+* (failure 39), and the I tank rows' metal5 trim balances the cores.
 
 .ends nesqo_core

@@ -136,12 +136,13 @@ tail split in two halves under the cross and dummies at both ends; each half of 
 cross holds one degeneration MIM of each pair. The Q bank and the right half of the
 cross are drawn as mirror images of the I bank and the left half. Every MIM has its
 top plate on the tank, and each band switch sits level with its unit's MIMs. Supply,
-bias and control ports join on metal4 rows above the columns; the tank nets and every
-inner net shared between columns join on metal5 rows at the height of their straps,
-each core's tank rows together and the two pairs 28 um apart. The Q rows lie above
-the I rows and load the Q tank more, so each I tank node has a 2 x 2 um MIM to VDD and
-each Q row 83 um of metal5 past its last track, both chosen on the simulated phase
-of the faithful extraction (failures 43 and 46).
+bias and control ports join on metal4 rows above the columns; every inner net shared
+between columns joins on a metal5 row at the height of its straps. The tank rows lie
+above the band switch nodes' rows, whose load on a tank would follow the band code,
+each core's tank rows together and the two pairs 28 um apart (failure 58). The Q rows
+lie above the I rows and load the Q tank more, so each I row runs 82 um of metal5 past
+its last track, chosen on the simulated phase of the faithful extraction at every
+band code and corner.
 
 `layout/merge_fingers.py` turns Magic's extraction, in which every finger is a
 device, back into one instance per device. Its capacitors come from the `.ext` files
