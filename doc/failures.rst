@@ -773,3 +773,15 @@ degrees. ``signoff sim`` of ``startup`` at ss_cold then read the band 2
 samples at 89.16 to 91.22 degrees and the band 4 samples at 88.89 to 91.54,
 and the ``tank`` bench's balance reads 1.36 fF, which meets row
 ``tank_balance`` for the first time.
+
+59. Ready unknown in reset with EN already low
+----------------------------------------------
+
+With en_in held low from time zero and rst_n driven from its power-up value to
+0 at 0.5 ns, the control logic read band 100 and EN 0 but ready unknown 0.1 ns
+later, two failed checks of the reset test (``make logic``). The start-up count
+was cleared on the falling edge of start_n, the AND of rst_n and en_in, and with
+en_in already low start_n never fell, so reset never reached the count. Ready
+stayed unknown until the first clock edge in reset, or with reset released
+before any clock edge, until the fourth edge after EN rose. The reset test had
+started with EN and reset high, which gave start_n its falling edge.

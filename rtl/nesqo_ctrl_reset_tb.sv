@@ -16,6 +16,20 @@ module nesqo_ctrl_reset_tb;
     .en(en), .band(band), .ready(ready)
   );
 
+  // A second copy has EN low from time zero and reset driven from its
+  // power-up value, with no clock edge before the check, so only the
+  // reset and EN levels can set its outputs. The levels are declaration
+  // values, because a time-zero assignment gives Icarus an x-to-0 edge.
+  logic       rst_low_n = 1'bx;
+  logic       en_low = 1'b0;
+  logic       en_out_low, ready_low;
+  logic [2:0] band_low;
+
+  nesqo_ctrl ctrl_low (
+    .clk(clk), .rst_n(rst_low_n), .en_in(en_low), .band_in(3'd1),
+    .en(en_out_low), .band(band_low), .ready(ready_low)
+  );
+
   always #(HALF_NS) clk = ~clk;
 
   int failures = 0;
@@ -46,6 +60,20 @@ module nesqo_ctrl_reset_tb;
       known_outputs();
       if (rst_n === 1'b0) reset_values();
     end
+
+  // --------------------------------------------------------------------
+  // Reset from power-up with EN low
+  // --------------------------------------------------------------------
+  initial begin
+    #0.5 rst_low_n = 1'b0;
+    #0.1;
+    if ($isunknown(en_out_low))  fail($sformatf("en %b in reset with EN low from power-up", en_out_low));
+    if ($isunknown(band_low))    fail($sformatf("band %b in reset with EN low from power-up", band_low));
+    if ($isunknown(ready_low))   fail($sformatf("ready %b in reset with EN low from power-up", ready_low));
+    if (band_low !== 3'd4)       fail($sformatf("band %b in reset with EN low, expected 100", band_low));
+    if (ready_low !== 1'b0)      fail($sformatf("ready %b in reset with EN low", ready_low));
+    if (en_out_low !== 1'b0)     fail($sformatf("en %b with EN low", en_out_low));
+  end
 
   // --------------------------------------------------------------------
   // Sequence
