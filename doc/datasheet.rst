@@ -395,7 +395,7 @@ its planted layout fault, and left its row ``tank_balance`` open (2.97 fF agains
 
 ``rtl/nesqo_ctrl.sv`` passes en_in to the core's EN with no clock, so the
 oscillator starts at once, and registers band_in on the rising edge of the 16 MHz
-clock. EN low clears a four-stage start-up count at once. With EN high the count
+clock. Reset or EN low clears a four-stage start-up count at once. With EN high the count
 fills on the clock, the first two stages synchronising EN, so ready rises on the
 fourth rising edge after EN (187.5 to 250 ns), well after the 100 ns start-up.
 Reset gives band 4 and ready low. band_in must come from the same clock domain,

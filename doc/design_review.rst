@@ -502,3 +502,9 @@ failing case, its severity, the fix and the test that now covers it.
      - Tank rows above the switch-node rows, 82 um I-row trim (failure 58).
      - Rows ``iq_phase_band2`` and ``sequence_band2``; ``tune`` prints every
        in-range lead.
+   * - RU2
+     - EN low from time zero left ready unknown in reset in Icarus.
+     - fails the reset test
+     - The count clears on the edges of rst_n and en_in themselves (failure
+       59).
+     - The reset test's copy with EN low from time zero.

@@ -785,3 +785,12 @@ en_in already low start_n never fell, so reset never reached the count. Ready
 stayed unknown until the first clock edge in reset, or with reset released
 before any clock edge, until the fourth edge after EN rose. The reset test had
 started with EN and reset high, which gave start_n its falling edge.
+
+The count now has rst_n and en_in each on its own edge, clearing while either
+is low, so the reset edge clears it whatever en_in does. slang, the flow's
+SystemVerilog reader, refuses an asynchronous clear on two signals both as one
+OR test and as two branches ("multiple asynchronous loads unsupported"), so the
+flow reads the logic with Yosys's own reader, which takes the two branches and
+makes the same single flip-flop clear as before. The reset test reads 0 failed
+checks, and ``signoff sim`` of ``flow`` read 0 violations, 4.114 ns of setup
+slack and 0.103 ns of hold slack, as before the change.

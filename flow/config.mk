@@ -8,7 +8,9 @@ CTRL_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
 export VERILOG_FILES      = $(CTRL_DIR)/../rtl/nesqo_ctrl.sv
 export SDC_FILE           = $(CTRL_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# Yosys's own SystemVerilog reader: slang refuses the start-up count's two
+# asynchronous clears ("multiple asynchronous loads unsupported").
 
 # slow and fast timing
 # The kit has no Liberty at 1.71 V and 85 C or at 1.89 V and -20 C, so

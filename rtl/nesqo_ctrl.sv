@@ -23,19 +23,20 @@ module nesqo_ctrl (
     if (!rst_n) band <= BAND_RESET;
     else        band <= band_in;
 
-  // Start-up count: EN low clears it at once, and EN high is counted in
-  // on the clock, as in a reset synchroniser. The first two stages
-  // synchronise EN and the next two wait two more cycles, so ready rises
-  // on the fourth rising edge after EN (187.5 to 250 ns), well after the
-  // 100 ns start-up, and falls with EN.
-  logic       start_n;
+  // Start-up count: reset or EN low clears it at once, and EN high is
+  // counted in on the clock, as in a reset synchroniser. The first two
+  // stages synchronise EN and the next two wait two more cycles, so ready
+  // rises on the fourth rising edge after EN (187.5 to 250 ns), well after
+  // the 100 ns start-up, and falls with EN. Each clear has its own edge, so
+  // a reset with EN already low still clears the count (failure 59). The
+  // clears are two branches, because Yosys matches each branch of an
+  // asynchronous load to one signal of the event list and refuses an OR.
   logic [3:0] settle;
 
-  assign start_n = rst_n & en_in;
-
-  always_ff @(posedge clk or negedge start_n)
-    if (!start_n) settle <= 4'b0000;
-    else          settle <= {settle[2:0], 1'b1};
+  always_ff @(posedge clk or negedge rst_n or negedge en_in)
+    if (!rst_n)      settle <= 4'b0000;
+    else if (!en_in) settle <= 4'b0000;
+    else             settle <= {settle[2:0], 1'b1};
 
   assign ready = settle[3];
 
