@@ -156,8 +156,9 @@ The IP and its control logic have the pins below.
 4. Operating conditions
 -----------------------
 
-The IP is specified over the conditions below, and every result of section 5
-holds at the four corners of the table.
+The IP is specified over the conditions below. Every result of section 5 holds
+at the four corners of the table, but for the mismatch samples, which ran at tt
+with band 4 at VTUNE 0.9 V and at ss_cold with band 2 at VTUNE 0.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +204,7 @@ kept outside the drawn core.
 5. Results
 ----------
 
-Every figure below comes from one clean-clone ``.ci/run`` of 5148cc7 with an empty HOME: ``signoff run`` of
+Every figure below comes from one clean-clone ``.ci/run`` of 7e12b82 with an empty HOME: ``signoff run`` of
 ``signoff/nesqo.toml``, with the core simulated from its extraction (Magic's
 netlist with fingers merged and every net's capacitance as the ``.ext`` files
 hold it) and the buffers from their schematic, at the four corners of section 4.
@@ -227,16 +228,16 @@ The table below holds every row of the specification and the project's own rows 
      - ss_cold
      - ff_cold
      - From
-   * - LO swing at the mixer input (V)
+   * - LO swing at the mixer input, differential peak to peak, the smaller of I and Q (V)
      - at least 0.6
-     - 1.231
      - 1.224
-     - 1.309
-     - 1.127
+     - 1.219
+     - 1.301
+     - 1.121
      - extracted
    * - Supply power (mW)
      - at most 20, tt
-     - 18.10
+     - 18.04
      -
      -
      -
@@ -250,145 +251,148 @@ The table below holds every row of the specification and the project's own rows 
      - schematic
    * - Lowest frequency, any band (GHz)
      - at most 2.36
-     - 2.171
-     - 2.121
-     - 2.076
-     - 2.256
+     - 2.155
+     - 2.106
+     - 2.062
+     - 2.238
      - extracted
    * - Highest frequency, any band (GHz)
      - at least 2.52
-     - 2.651
-     - 2.591
-     - 2.602
-     - 2.715
+     - 2.619
+     - 2.561
+     - 2.573
+     - 2.681
      - extracted
    * - Smallest band overlap in 2.36 to 2.52 GHz (MHz)
      - at least 0
-     - 61.2
-     - 85.1
-     - 74.6
-     - 48.2
+     - 65.5
+     - 88.8
+     - 72.4
+     - 47.7
      - extracted
    * - Smallest Kvco, VTUNE 0.2, 0.4 and 1.6 V (MHz/V)
      - at least 5
-     - 24.98
-     - 44.27
-     - 5.56
-     - 13.24
+     - 24.20
+     - 42.85
+     - 5.36
+     - 12.78
      - extracted
    * - EN to 90 % amplitude, band 4 (ns)
      - at most 100
-     - 11.6
-     - 15.8
-     - 16.7
-     - 9.1
+     - 11.4
+     - 15.6
+     - 16.5
+     - 8.9
      - extracted
    * - EN to 90 % amplitude, band 7 at 1.6 V and band 0 at 0.2 V (ns)
      - at most 100
-     - 13.0
-     - 20.7
-     - 18.9
-     - 9.6
+     - 12.7
+     - 20.1
+     - 18.5
+     - 9.5
      - extracted
    * - Q lead 100 ns after EN, band 4 (degrees)
      - 87.5 to 92.5
-     - 89.50
-     - 90.54
-     - 90.54
-     - 88.82
+     - 90.07
+     - 90.04
+     - 90.09
+     - 90.09
      - extracted
    * - Q lead 100 ns after EN, edge settings (degrees)
      - 87.5 to 92.5
-     - 91.46
-     - 91.26
-     - 92.24
-     - 88.89
+     - 90.15
+     - 89.95
+     - 90.21
+     - 90.20
      - extracted
    * - Phase error, Q inductors 0.1 % larger (degrees)
      - at most 2.5
-     - 1.70
-     - 0.49
-     - 0.60
-     - 2.18
+     - 1.15
+     - 1.01
+     - 1.06
+     - 0.95
      - extracted
    * - Phase noise at 1 MHz (dBc/Hz)
      - at most -110
+     - -114.6
      - -114.9
-     - -115.0
-     - -114.2
-     - -113.1
+     - -113.6
+     - -112.9
      - extracted, estimate
    * - Phase noise at 100 kHz (dBc/Hz)
      - at most -85, stretch
-     - -86.4
-     - -87.8
-     - -85.1
-     - -83.4
+     - -85.8
+     - -87.7
+     - -84.3
+     - -83.3
      - extracted, estimate
    * - Static supply pushing (MHz/V)
      - at most 20
-     - 4.93
-     - 8.73
-     - 8.46
-     - 4.19
+     - 5.34
+     - 9.46
+     - 8.34
+     - 3.35
      - extracted
    * - Pushing at a 16 MHz square ripple (MHz/V), open
      - at most 20
-     - 25.0
-     - 34.0
-     - 33.6
-     - 15.0
+     - 24.7
+     - 35.7
+     - 31.4
+     - 9.9
      - extracted
    * - Largest terminal-pair voltage (V)
      - at most 1.95
      - 1.935
-     - 1.937
-     - 1.938
+     - 1.935
+     - 1.939
      - 1.934
      - extracted
-   * - Band change settled after the clock edge (ns)
+   * - Band change 4 to 3 settled after the clock edge (ns)
      - at most 100
-     - 39.9
-     - 75.5
-     - 33.3
-     - 19.3
+     - 40.1
+     - 73.9
+     - 32.4
+     - 18.9
      - extracted, with logic
    * - Model frequency error across VTUNE (%)
      - at most 1
+     - 0.182
+     - 0.171
      - 0.193
-     - 0.173
-     - 0.198
-     - 0.177
+     - 0.176
      - model against extracted
    * - Model static pushing error (MHz/V)
      - at most 1
-     - 0.007
-     - 0.045
-     - 0.012
+     - 0.006
+     - 0.051
+     - 0.011
      - 0.001
      - model against extracted
    * - Model 16 MHz sideband error (dB), open
      - -1 to 1
-     - -2.02
-     - -2.65
-     - -0.18
-     - -0.84
+     - -1.70
+     - -2.55
+     - -0.20
+     - -1.44
      - model against extracted
    * - 16 MHz ripple spur (dBc)
      - at most -45, stretch
-     - -42.1
-     - -40.0
-     - -37.7
-     - -45.4
+     - -41.8
+     - -39.5
+     - -38.3
+     - -49.6
      - model
 
-The mismatch rows ran 20 fixed-seed samples at tt on the extracted core. The
-quadrature error stayed at or under 2.07 degrees (limit 2.5), Q led I by
-no less than 87.93 degrees 100 ns after EN, and start-up took at most
-12.20 ns. In the same run ``signoff/nesqo_core.toml`` passed DRC, LVS,
-the extraction and its per-net check, ``core_power`` (13.78 mW at tt, extracted) and
-its planted layout fault, and left its row ``tank_balance`` open (2.97 fF against 2). The logic rows read 0 failures, 0 violations,
-4.114 ns of setup slack and 0.103 ns of hold slack.
+The mismatch samples ran on the extracted core, 20 with fixed seeds at tt with band
+4 at VTUNE 0.9 V, and 20 at ss_cold with band 2 at VTUNE 0.2 V, the B1 code with the
+least margin there (rows ``iq_phase_band2`` and ``sequence_band2``). At tt the
+quadrature error stayed at or under 1.46 degrees (limit 2.5), Q led I by 89.17 to
+91.46 degrees 100 ns after EN, and start-up took at most 11.72 ns. At ss_cold,
+band 2, the error stayed at or under 1.22 degrees, with Q leading by 89.16 to
+91.22 degrees. In the same run ``signoff/nesqo_core.toml`` passed DRC, LVS, the
+extraction and its per-net check, ``core_power`` (13.76 mW at tt, extracted),
+``tank_balance`` (1.36 fF against 2) and its planted layout fault. The logic rows
+read 0 failures, 0 violations, 4.114 ns of setup slack and 0.103 ns of hold slack.
 
 6. Control logic
 ----------------
@@ -401,7 +405,7 @@ fourth rising edge after EN (187.5 to 250 ns), well after the 100 ns start-up.
 Reset gives band 4 and ready low. band_in must come from the same clock domain,
 because it has no synchroniser of its own.
 
-The control logic's bench, reset test and flow read as below (clean-clone ``.ci/run`` of 5148cc7).
+The control logic's bench, reset test and flow read as below (clean-clone ``.ci/run`` of 7e12b82).
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +422,12 @@ The control logic's bench, reset test and flow read as below (clean-clone ``.ci/
    * - worst hold slack, slow and fast Liberty, 5 % derate
      - 0.103 ns
 
-In the whole circuit at each corner, ``cosim`` runs the logic in Icarus through ngspice's d_cosim, drives B[2:0] through bridges with 200 ps edges and 1 kOhm into the pins, and moves band 4 to 3 on a clock edge (clean-clone ``.ci/run`` of 5148cc7, extracted core).
+In the whole circuit at each corner, ``cosim`` runs the logic in Icarus through
+ngspice's d_cosim, drives B[2:0] through bridges with 200 ps edges and 1 kOhm into
+the pins, and moves band 4 to 3 on a clock edge (clean-clone ``.ci/run`` of 7e12b82,
+extracted core). That change opens band switches. It counts as settled once the
+frequency and amplitude of each LO cycle stay within 0.5 % for 10 ns, which is not
+the same as reaching the new band's static frequency.
 
 .. list-table::
    :header-rows: 1
@@ -430,25 +439,30 @@ In the whole circuit at each corner, ``cosim`` runs the logic in Icarus through 
      - ss_cold
      - ff_cold
    * - f at band 4, VTUNE 0.9 V (GHz)
-     - 2.32458
-     - 2.26975
-     - 2.26468
-     - 2.40625
+     - 2.30366
+     - 2.24994
+     - 2.24546
+     - 2.38312
    * - f at band 3 (GHz)
-     - 2.37119
-     - 2.30969
-     - 2.31856
-     - 2.45203
-   * - clock edge to settled (ns)
-     - 39.86
-     - 75.55
-     - 33.26
-     - 19.27
+     - 2.34984
+     - 2.28991
+     - 2.29893
+     - 2.42855
+   * - clock edge to settled, band 4 to 3 (ns)
+     - 40.07
+     - 73.87
+     - 32.43
+     - 18.93
    * - EN to ready (ns)
      - 188.73
      - 188.73
      - 188.73
      - 188.73
+
+A band change that closes band switches (0 to 4, for example) is not settled within
+100 ns. It steps VBS, the switches' well bias, and the LO then drifts with the VBS
+filter for tens to a hundred microseconds, so the band should be set well before EN,
+or the PLL should wait that long after such a change.
 
 7. Real-number model
 --------------------
@@ -467,7 +481,8 @@ step of each closed bit, and adds the supply terms
 where HP is a first-order high-pass with corner fc. Q leads I by the corner's
 measured lead, the amplitude rises from EN as a first-order step that reaches
 90 % at the corner's t90, and the phase walks at random with a variance per step
-that gives the corner's phase noise at 1 MHz. Parameters are read at time zero
+that gives the corner's phase noise at 1 MHz. A band step takes effect at once,
+with none of the transistors' settling after a band change. Parameters are read at time zero
 from a file of name, index and value lines (``+nesqo_params=FILE`` or the
 parameter ``PARAMS``).
 
@@ -503,7 +518,7 @@ below says where each model figure comes from.
        ``.ci/run`` of 63a03b8), not a run of the same check
      - known-answer test of the walk's level
 
-The model bench's fit and checks at each corner read as below (clean-clone ``.ci/run`` of 5148cc7). Ks, Kd and fc are the model's terms; the rows compare the model with transistor runs that the fit did not use.
+The model bench's fit and checks at each corner read as below (clean-clone ``.ci/run`` of 7e12b82). Ks, Kd and fc are the model's terms; the rows compare the model with transistor runs that the fit did not use.
 
 .. list-table::
    :header-rows: 1
@@ -515,61 +530,63 @@ The model bench's fit and checks at each corner read as below (clean-clone ``.ci
      - ss_cold
      - ff_cold
    * - 2.44 GHz setting, static run (GHz)
-     - 2.43993
-     - 2.44035
-     - 2.43996
-     - 2.43928
+     - 2.43972
+     - 2.44052
+     - 2.43934
+     - 2.43845
    * - frequency error at unfitted points (%)
+     - 0.182
+     - 0.171
      - 0.193
-     - 0.173
-     - 0.198
-     - 0.177
+     - 0.176
    * - Ks, end supplies (MHz/V)
-     - 4.646
-     - 7.024
-     - 7.862
-     - 4.069
+     - 5.012
+     - 7.591
+     - 7.759
+     - 3.286
    * - slope over five supplies, transistors (MHz/V)
-     - 4.640
-     - 6.980
-     - 7.849
-     - 4.069
+     - 5.006
+     - 7.540
+     - 7.748
+     - 3.285
    * - Kd (MHz/V)
-     - 153.366
-     - 501.942
-     - 122.696
-     - 348.335
+     - 208.495
+     - 925.568
+     - 133.602
+     - 4859.781
    * - fc (MHz)
-     - 129.57
-     - 336.90
-     - 63.10
-     - 431.52
+     - 171.79
+     - 582.10
+     - 74.13
+     - 10000.00
    * - 16 MHz sideband, transistors (dBc)
-     - -40.05
-     - -37.37
-     - -37.48
-     - -44.51
+     - -40.14
+     - -36.94
+     - -38.07
+     - -48.13
    * - 16 MHz sideband, model (dBc)
-     - -42.06
-     - -40.03
-     - -37.66
-     - -45.35
+     - -41.84
+     - -39.49
+     - -38.27
+     - -49.57
    * - Q lead (degrees)
-     - 91.093
-     - 89.881
-     - 89.875
-     - 88.759
+     - 90.129
+     - 89.872
+     - 89.977
+     - 89.987
    * - t90 (ns)
-     - 10.81
-     - 13.07
-     - 15.30
-     - 8.90
+     - 10.60
+     - 12.82
+     - 14.95
+     - 8.78
 
 The frequency and the static pushing come from the model within the rows'
 limits at every corner. The model's 16 MHz sideband is optimistic by up to
-2.65 dB, because the transistors' ripple response is not first order
+2.55 dB, because the transistors' ripple response is not first order
 (section 11), so a loop simulation that needs the ripple spur should take the
-transistors' figure of this table.
+transistors' figure of this table. At ff_cold the fitted corner lies at the
+10 GHz end of the fit's search, so Kd and fc there only set the slope of the
+high-pass below it.
 
 8. Tuning
 ---------
@@ -577,11 +594,12 @@ transistors' figure of this table.
 .. image:: tuning.png
 
 The figure shows every band's frequency at VTUNE 0.2, 0.4 and 1.6 V at each corner
-(``tune``, clean-clone ``.ci/run`` of 5148cc7, extracted core); the grey band is 2.36 to 2.52 GHz. f falls as
+(``tune``, clean-clone ``.ci/run`` of 7e12b82, extracted core); the grey band is 2.36 to 2.52 GHz. f falls as
 VTUNE or the band code rises. Each band steps by about 2.1 % and every pair of
 neighbouring bands overlaps inside the range at every corner. The 2.44 GHz
-setting is band 2 at 0.80 V at tt, band 1 at ss_hot and ss_cold and band 4 at
-ff_cold.
+setting is band 2 at 0.70 V at tt, band 1 at ss_hot and ss_cold and band 4 at
+ff_cold. At every point of the figure inside the range, Q leads I by 89.71 to
+90.29 degrees over the four corners.
 
 9. Phase noise
 --------------
@@ -590,7 +608,7 @@ ff_cold.
 
 The left plot draws the estimate at each corner through its two offsets with its
 1/f^2 and 1/f^3 parts; the right plot splits the ISF part at 1 MHz at tt by block
-(``pn``, clean-clone ``.ci/run`` of 5148cc7, extracted core). The switching pairs hold most of it, chiefly their
+(``pn``, clean-clone ``.ci/run`` of 7e12b82, extracted core). The switching pairs hold most of it, chiefly their
 flicker noise entering through the source nodes' mean ISF, so the 1/f^3 corner
 lies above 1 MHz.
 
@@ -606,40 +624,40 @@ The estimate and Leeson's formula, from the loaded Q of the I tank with the tail
      - ss_cold
      - ff_cold
    * - whole estimate at 1 MHz (dBc/Hz)
-     - -114.91
-     - -115.03
-     - -114.19
-     - -113.08
+     - -114.59
+     - -114.92
+     - -113.58
+     - -112.90
    * - ISF part at 1 MHz (dBc/Hz)
-     - -115.17
-     - -116.09
-     - -114.37
-     - -113.14
+     - -114.83
+     - -115.98
+     - -113.72
+     - -112.93
    * - direct-FM part at 1 MHz (dBc/Hz)
-     - -127.33
-     - -121.68
-     - -128.19
-     - -131.80
+     - -127.28
+     - -121.55
+     - -128.56
+     - -134.90
    * - whole estimate at 100 kHz (dBc/Hz)
-     - -86.36
-     - -87.84
-     - -85.08
-     - -83.44
+     - -85.83
+     - -87.68
+     - -84.34
+     - -83.34
    * - 1/f^3 corner (kHz)
-     - 1537
-     - 1179
-     - 2876
-     - 2886
+     - 1639
+     - 1111
+     - 3167
+     - 2820
    * - Leeson at 1 MHz (dBc/Hz)
-     - -121.47
-     - -120.49
-     - -122.53
-     - -122.18
+     - -121.41
+     - -120.43
+     - -122.42
+     - -122.13
    * - Leeson at 100 kHz (dBc/Hz)
-     - -101.47
-     - -100.49
-     - -102.53
-     - -102.18
+     - -101.41
+     - -100.43
+     - -102.42
+     - -102.13
 
 Leeson's formula has no flicker term, so it reads the white floor: the estimate
 lies above it by the up-converted low-frequency noise, most at 100 kHz.
@@ -651,8 +669,8 @@ lies above it by the up-converted low-frequency noise, most at 100 kHz.
 
 The figure shows the differential LO of I and Q at the mixer input after EN at tt,
 band 4 and VTUNE 0.9 V, and the last two nanoseconds of the run, with Q leading
-(``startup``, clean-clone ``.ci/run`` of 5148cc7, extracted core). The amplitude reaches 90 % within
-16.7 ns at every corner.
+(``startup``, clean-clone ``.ci/run`` of 7e12b82, extracted core). The amplitude reaches 90 % within
+16.5 ns at every corner.
 
 11. Supply pushing
 ------------------
@@ -660,12 +678,12 @@ band 4 and VTUNE 0.9 V, and the last two nanoseconds of the run, with Q leading
 .. image:: pushing.png
 
 The left plot shows the frequency at the 2.44 GHz setting over the supply range at
-each corner (``push``, five supplies, clean-clone ``.ci/run`` of 5148cc7). The right plot shows the size of
+each corner (``push``, five supplies, clean-clone ``.ci/run`` of 7e12b82). The right plot shows the size of
 df/dVDD against the ripple's frequency at tt: the transistors' sine and square
 points and the model's first-order fit (``model``). Static pushing stays under
-8.7 MHz/V, but a ripple reaches the varactor gates through the
+9.5 MHz/V, but a ripple reaches the varactor gates through the
 coupling MIMs and the gate bias network, so at 16 MHz the pushing reads
-25.0 MHz/V at tt and up to 34.0 at the slow corners. At 8 MHz
+24.7 MHz/V at tt and up to 35.7 at the slow corners. At 8 MHz
 the transistors lead the ripple by more than 90 degrees, which no first-order
 high-pass gives.
 

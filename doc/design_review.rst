@@ -328,10 +328,10 @@ column now runs with the extracted core.
        leg RW to VDD in ``nesqo_tail`` and in the layout script together
        (``tests/faults/well_leg_to_vdd.patch``). ``signoff run`` of
        ``signoff/nesqo_core.toml`` on a patched copy passed LVS, and the model
-       bench read the static pushing that the model carries at 30.58 MHz/V at
-       ss_cold against 7.86 clean (row ``model_ks``, limit 20, faults check of
-       the clean-clone ``.ci/run`` of 5148cc7), while ``model_freq`` (0.28 %)
-       and ``model_static`` (0.002 MHz/V), fitted to the faulted transistors,
+       bench read the static pushing that the model carries at 30.71 MHz/V at
+       ss_cold against 7.76 clean (row ``model_ks``, limit 20, faults check of
+       the clean-clone ``.ci/run`` of 7e12b82), while ``model_freq`` (0.27 %)
+       and ``model_static`` (0.001 MHz/V), fitted to the faulted transistors,
        stayed met. The varactor gates
        returned to VDD were tried first: the varactors then never invert
        between 0.2 and 1.6 V, band 3 spans 2 MHz, the search finds no 2.44 GHz
@@ -344,11 +344,11 @@ column now runs with the extracted core.
        high-pass fitted to 12 and 32 MHz sine ripples at the 2.44 GHz setting.
      - Rows ``model_static`` (model against the transistors' slope over five
        supplies) and ``model_ripple`` (model's 16 MHz sideband against the
-       transistors' on the square) of the model bench. At tt Ks is 4.65 MHz/V
-       and the transistors' 16 MHz square reads 25.0 MHz/V, 5.4 times the
-       static figure (clean-clone ``.ci/run`` of 5148cc7). ``model_static`` is
-       met at every corner (at most 0.045 MHz/V); ``model_ripple`` reads -2.65
-       dB at ss_hot and -2.02 at tt against 1 dB and is open, because the
+       transistors' on the square) of the model bench. At tt Ks is 5.01 MHz/V
+       and the transistors' 16 MHz square reads 24.7 MHz/V, 4.9 times the
+       static figure (clean-clone ``.ci/run`` of 7e12b82). ``model_static`` is
+       met at every corner (at most 0.051 MHz/V); ``model_ripple`` reads -2.55
+       dB at ss_hot and -1.70 at tt against 1 dB and is open, because the
        transistors' response is not first order (failure 52).
    * - RP4
      - No tank net mirrors its partner in the cross.
@@ -398,8 +398,8 @@ RX4 to RX6 close the corners on the extracted core and are open
      - ``make layout`` fails when any net differs from the total of
        ``layout/ext_totals.py``, a separate reader of the ``.ext`` files, by
        more than 1 %, and ``tests/test_extraction.py`` holds a drawn test cell
-       to hand figures. ``signoff sim`` of ``osc`` at each corner reads Q
-       leading by 88.82 to 90.56 degrees.
+       to hand figures. ``startup`` reads Q leading by 90.04 to 90.09 degrees
+       at the four corners (clean-clone ``.ci/run`` of 7e12b82).
    * - RX2
      - Direct FM through a line that sets a tank capacitance was missing
        from the estimate. VW at 26.7 MHz/V gave -70.5 dBc/Hz at 100 kHz and

@@ -76,52 +76,59 @@ corners with its source (extracted, schematic or model), the tuning curves, the
 phase-noise estimate with its block shares and Leeson's comparison, start-up and the
 I/Q waveforms, pushing against VDD and against the ripple, the model's fit, the control
 logic's results, the layout and the changes from the 0.25 um original. The table below
-sums up the one `.ci/run` on a clean clone of 5148cc7 that the datasheet quotes, with
-the core simulated from its extraction. Rows marked open are on the pending list.
+sums up the one `.ci/run` on a clean clone of 7e12b82 that the datasheet quotes, with
+the core simulated from its extraction. Rows marked open are on the pending list. The
+mismatch samples are the exception to the column's four corners: they ran at tt with
+band 4 at VTUNE 0.9 V and at ss_cold with band 2 at VTUNE 0.2 V.
 
 | Figure | Limit | Over the four corners | Status |
 |--------|-------|-----------------------|--------|
-| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -115.0 to -113.1 | met |
-| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -87.8 to -83.4 | stretch, missed at some corners |
-| Tuning, lowest and highest frequency (GHz) | 2.36 to 2.52 covered | 2.256 and 2.591 at the worst corners | met |
-| Quadrature error over 20 samples (degrees) | at most 2.5 | 2.07 | met |
-| Start-up, EN to 90 % (ns) | at most 100 | 9.1 to 16.7 | met |
-| Q lead 100 ns after EN (degrees) | 87.5 to 92.5 | 88.82 to 90.54 | met |
-| Static supply pushing (MHz/V) | at most 20 | 4.19 to 8.73 | met |
-| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 15.0 to 34.0 | open |
-| Supply power at tt (mW), extracted and schematic | at most 20 | 18.10 and 18.30 | met |
-| Largest terminal-pair voltage (V) | at most 1.95 | 1.934 to 1.938 | met |
-| Model frequency error (%) | at most 1 | 0.173 to 0.198 | met |
+| LO swing at the mixer input, differential peak to peak, the smaller of I and Q (V) | at least 0.6 | 1.121 to 1.301 | met |
+| Phase noise at 1 MHz (dBc/Hz, estimate) | at most -110 | -114.9 to -112.9 | met |
+| Phase noise at 100 kHz (dBc/Hz, estimate) | at most -85, stretch | -87.7 to -83.3 | stretch, missed at some corners |
+| Tuning, lowest and highest frequency (GHz) | 2.36 to 2.52 covered | 2.238 and 2.561 at the worst corners | met |
+| Quadrature error, 20 samples at tt, band 4, VTUNE 0.9 V (degrees) | at most 2.5 | 1.46 | met |
+| Quadrature error, 20 samples at ss_cold, band 2, VTUNE 0.2 V (degrees, own row) | at most 2.5 | 1.22 | met |
+| Start-up, EN to 90 % (ns) | at most 100 | 8.9 to 16.5 | met |
+| Q lead 100 ns after EN (degrees) | 87.5 to 92.5 | 90.04 to 90.09 | met |
+| Static supply pushing (MHz/V) | at most 20 | 3.35 to 9.46 | met |
+| Pushing at 16 MHz ripple (MHz/V, own row) | at most 20 | 9.9 to 35.7 | open |
+| Supply power at tt (mW), extracted and schematic | at most 20 | 18.04 and 18.30 | met |
+| Largest terminal-pair voltage (V) | at most 1.95 | 1.934 to 1.939 | met |
+| Model frequency error (%) | at most 1 | 0.171 to 0.193 | met |
 | Logic bench failures, flow violations | 0 and 0 | 0 and 0 | met |
 | Flow setup and hold slack (ns) | at least 0 | 4.114 and 0.103 | met |
 
 That run, pinned to two cores of this machine (`taskset -c 0,1`) with an empty HOME,
-took 56.2 minutes of wall time and 104.0 CPU-minutes (user and system) and exited 0,
-with both configurations SIGNOFF OPEN, including pytest, the drawn core's DRC, LVS,
-extraction and its two benches, and the four planted faults. A clean clone of the same
-commit pinned to the other six cores took 28.8 minutes and 111.0 CPU-minutes, with the
-same figures. The bench times below are from the two-core run, each bench's span of file
-times summed over its corners.
+took 99.5 minutes of wall time and 186.0 CPU-minutes (user and system) and exited 0,
+with `signoff/nesqo.toml` SIGNOFF OPEN and `signoff/nesqo_core.toml` SIGNOFF PASS,
+including pytest, the drawn core's DRC, LVS, extraction and its two benches, and the
+four planted faults. The clean-clone run of 5148cc7 on two cores had taken 56.2
+minutes and 104.0 CPU-minutes. The 20 samples at ss_cold add 16.6 minutes of
+run-folder time, and the flow bench, whose work did not change, took 1.2 minutes
+against 0.8 then, so much of the rest is this machine's own speed. No run on more
+cores was made. The bench times below are each bench's span of file times summed over
+its corners.
 
 | Bench | Runs at each corner | Time, four corners | Longest corner |
 |-------|---------------------|--------------------|----------------|
-| osc | one 80 ns transient | 1.4 min | 0.4 min |
-| tune | 24 transients of 40 to 45 ns | 18.3 min | 5.0 min |
-| startup | one 125 ns transient, and 20 samples at tt | 13.9 min | 0.6 min |
-| startup_edge | two 125 ns transients | 3.8 min | 1.0 min |
-| skew | one 80 ns transient | 1.2 min | 0.3 min |
-| push | search, five 123 ns transients | 11.7 min | 3.0 min |
-| pn | search, settle and stored state, injection, noise, AC and line-step runs | 8.4 min | 2.3 min |
-| stress | one 195 ns sequence at each of two supplies | 5.8 min | 1.8 min |
-| power_sch | one 80 ns transient, tt only | 0.2 min | 0.2 min |
-| model | search, 12 tuning points, five 65 ns statics, three ripple runs, Icarus | 22.5 min | 7.1 min |
-| cosim | one 190.5 ns transient with the logic through d_cosim | 3.4 min | 0.9 min |
+| osc | one 80 ns transient | 2.2 min | 0.6 min |
+| tune | 24 transients of 40 to 45 ns | 25.3 min | 6.9 min |
+| startup | one 125 ns transient, 20 samples at tt and 20 at ss_cold | 33.3 min | 1.0 min |
+| startup_edge | two 125 ns transients | 6.8 min | 1.8 min |
+| skew | one 80 ns transient | 2.9 min | 0.8 min |
+| push | search, five 123 ns transients | 20.3 min | 5.3 min |
+| pn | search, settle and stored state, injection, noise, AC and line-step runs | 13.4 min | 3.8 min |
+| stress | one 195 ns sequence at each of two supplies | 9.7 min | 2.9 min |
+| power_sch | one 80 ns transient, tt only | 0.6 min | 0.6 min |
+| model | search, 12 tuning points, five 65 ns statics, three ripple runs, Icarus | 41.6 min | 12.5 min |
+| cosim | one 190.5 ns transient with the logic through d_cosim | 6.3 min | 1.7 min |
 | logic | two Icarus testbenches, tt only | 0.1 min | 0.1 min |
-| flow | the stock OpenROAD flow, tt only | 0.8 min | 0.8 min |
+| flow | the stock OpenROAD flow, tt only | 1.2 min | 1.2 min |
 
 The times are the span of file times in each run folder, summed over the corners, so
 a command's work before it writes its first file (push's and pn's searches) is left
-out, and they do not count the four planted faults, whose checks took 451 s and 38 s of
+out, and they do not count the four planted faults, whose checks took 816 s and 63 s of
 the wall time.
 
 ## 5. Drawn core
