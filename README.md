@@ -106,9 +106,12 @@ including pytest, the drawn core's DRC, LVS, extraction and its two benches, and
 four planted faults. The clean-clone run of 5148cc7 on two cores had taken 56.2
 minutes and 104.0 CPU-minutes. The 20 samples at ss_cold add 16.6 minutes of
 run-folder time, and the flow bench, whose work did not change, took 1.2 minutes
-against 0.8 then, so much of the rest is this machine's own speed. No run on more
-cores was made. The bench times below are each bench's span of file times summed over
-its corners.
+against 0.8 then, so much of the rest is this machine's own speed. The model bench
+alone at ss_hot, pinned to one idle core of this machine, took 10.9 CPU-minutes, and
+the same bench of 1693913 took 11.2 beside it. Both that and the run's 186.0
+CPU-minutes are over the plan's budget of 10 CPU-minutes a command at one corner and
+150 for the run (pending item `cpu-budget`). No run on more cores was made. The bench
+times below are each bench's span of file times summed over its corners.
 
 | Bench | Runs at each corner | Time, four corners | Longest corner |
 |-------|---------------------|--------------------|----------------|
