@@ -740,7 +740,7 @@ At ss_cold, band 2 at VTUNE 0.2 V read Q leading by 92.58 degrees and band 3 by
 92.56, where band 4 read 90.59 and band 1 89.86 (``tune`` at ss_cold), and the
 20 fixed-seed samples of band 2 at 0.2 V read 91.26 to 93.36 degrees, nine of
 them outside 87.5 to 92.5 (rows ``iq_phase_band2`` and ``sequence_band2``,
-``signoff sim`` of ``startup`` at ss_cold on 1693913). The mismatch samples had
+``signoff sim`` of ``startup`` at ss_cold on the layout of 1693913). The mismatch samples had
 run at tt and band 4 alone, and the nominal quadrature runs at band 4 and the
 two edge settings, so no run had put a B1 code inside the range at a slow
 corner.
