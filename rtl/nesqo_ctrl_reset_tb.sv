@@ -39,16 +39,17 @@ module nesqo_ctrl_reset_tb;
     $display("FAIL at %.3f ns: %s", $realtime, message);
   endfunction
 
-  function automatic void known_outputs();
-    if ($isunknown(en))    fail($sformatf("en %b", en));
-    if ($isunknown(band))  fail($sformatf("band %b", band));
-    if ($isunknown(ready)) fail($sformatf("ready %b", ready));
+  // checks of one copy's outputs, named by copy
+  function automatic void known_outputs(string copy, logic en_o, logic [2:0] band_o, logic ready_o);
+    if ($isunknown(en_o))    fail($sformatf("%s: en %b", copy, en_o));
+    if ($isunknown(band_o))  fail($sformatf("%s: band %b", copy, band_o));
+    if ($isunknown(ready_o)) fail($sformatf("%s: ready %b", copy, ready_o));
   endfunction
 
-  function automatic void reset_values();
-    if (band !== 3'd4)    fail($sformatf("band %b in reset, expected 100", band));
-    if (ready !== 1'b0)   fail($sformatf("ready %b in reset", ready));
-    if (en !== en_in)     fail($sformatf("en %b in reset with en_in %b", en, en_in));
+  function automatic void reset_values(string copy, logic en_o, logic [2:0] band_o, logic ready_o, logic en_i);
+    if (band_o !== 3'd4)  fail($sformatf("%s: band %b in reset, expected 100", copy, band_o));
+    if (ready_o !== 1'b0) fail($sformatf("%s: ready %b in reset", copy, ready_o));
+    if (en_o !== en_i)    fail($sformatf("%s: en %b in reset with en_in %b", copy, en_o, en_i));
   endfunction
 
   // every output known 0.5 ns after every clock edge, once reset is applied
@@ -57,8 +58,8 @@ module nesqo_ctrl_reset_tb;
   always @(clk)
     if (armed) begin
       #0.5;
-      known_outputs();
-      if (rst_n === 1'b0) reset_values();
+      known_outputs("sequence", en, band, ready);
+      if (rst_n === 1'b0) reset_values("sequence", en, band, ready, en_in);
     end
 
   // --------------------------------------------------------------------
@@ -67,12 +68,8 @@ module nesqo_ctrl_reset_tb;
   initial begin
     #0.5 rst_low_n = 1'b0;
     #0.1;
-    if ($isunknown(en_out_low))  fail($sformatf("en %b in reset with EN low from power-up", en_out_low));
-    if ($isunknown(band_low))    fail($sformatf("band %b in reset with EN low from power-up", band_low));
-    if ($isunknown(ready_low))   fail($sformatf("ready %b in reset with EN low from power-up", ready_low));
-    if (band_low !== 3'd4)       fail($sformatf("band %b in reset with EN low, expected 100", band_low));
-    if (ready_low !== 1'b0)      fail($sformatf("ready %b in reset with EN low", ready_low));
-    if (en_out_low !== 1'b0)     fail($sformatf("en %b with EN low", en_out_low));
+    known_outputs("EN low from power-up", en_out_low, band_low, ready_low);
+    reset_values("EN low from power-up", en_out_low, band_low, ready_low, en_low);
   end
 
   // --------------------------------------------------------------------
@@ -89,8 +86,8 @@ module nesqo_ctrl_reset_tb;
     rst_n = 1'b0;
     #0.1;
     armed = 1;
-    known_outputs();
-    reset_values();
+    known_outputs("sequence", en, band, ready);
+    reset_values("sequence", en, band, ready, en_in);
 
     repeat (2) @(posedge clk);
     #10 band_in = 3'd2;
@@ -108,8 +105,8 @@ module nesqo_ctrl_reset_tb;
     @(posedge clk);
     #25 rst_n = 1'b0;
     #0.1;
-    known_outputs();
-    reset_values();
+    known_outputs("sequence", en, band, ready);
+    reset_values("sequence", en, band, ready, en_in);
 
     // EN low and high again in reset, then released with EN low
     repeat (2) @(posedge clk);
@@ -121,7 +118,7 @@ module nesqo_ctrl_reset_tb;
     @(posedge clk);
     #40 rst_n = 1'b1;
     #0.1;
-    known_outputs();
+    known_outputs("sequence", en, band, ready);
     repeat (2) @(posedge clk);
     #10 en_in = 1'b1;
     repeat (6) @(posedge clk);
